@@ -3,7 +3,8 @@ import subprocess
 
 import pytest
 
-from uvmon.sizing import CONFIG, ROOT, read_corners, search, typical_corner
+from uvmon.corners import CONFIG, ROOT, read_corners, typical_corner
+from uvmon.sizing import search
 from uvmon.tech import Rules
 from uvmon.vtc import error_percent
 

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from uvmon.sizing import Corner, SizingError, drawn_width, read_corners, read_sweep, snap, typical_corner
+from uvmon.corners import Corner, CornerError, corner_named, read_corners, typical_corner
+from uvmon.sizing import SizingError, drawn_width, read_sweep, snap
 from uvmon.vtc import error_percent, switching_threshold
 
 # vout = 1.8 - 4 (vin - 0.6), clamped to the rails, crosses vin at 0.84 V
@@ -129,23 +130,47 @@ def test_project_corners_hold_one_tt():
 def test_configuration_without_corners_raises(tmp_path):
     path = tmp_path / "config.toml"
     path.write_text('[library]\ncells = ["uvmon_inv_1"]\n')
-    with pytest.raises(SizingError, match="no \\[\\[corner\\]\\]"):
+    with pytest.raises(CornerError, match="no \\[\\[corner\\]\\]"):
         read_corners(path)
-    with pytest.raises(SizingError, match="not found"):
+    with pytest.raises(CornerError, match="not found"):
         read_corners(tmp_path / "none.toml")
 
 
 def test_corner_without_supply_raises(tmp_path):
     path = tmp_path / "config.toml"
     path.write_text('[[corner]]\nname = "tt_025C"\nprocess = "tt"\ntemp = 25\n')
-    with pytest.raises(SizingError, match="needs a name"):
+    with pytest.raises(CornerError, match="needs a name"):
         read_corners(path)
 
 
 def test_sizing_needs_exactly_one_tt_corner():
     tt = Corner("tt_025C_1v80", "tt", 1.8, 25)
     ss = Corner("ss_100C_1v60", "ss", 1.6, 100)
-    with pytest.raises(SizingError):
+    with pytest.raises(CornerError):
         typical_corner([ss])
-    with pytest.raises(SizingError):
+    with pytest.raises(CornerError):
         typical_corner([tt, ss, Corner("tt_hot", "tt", 1.8, 100)])
+
+
+def test_corner_is_merged_across_files(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{limits}"\n[[corner]]\nname = "tt_025C_1v80"\nlib = ["a.lib"]\n')
+    assert read_corners(config) == [Corner("tt_025C_1v80", "tt", 1.8, 25, ("a.lib",))]
+
+
+def test_corner_set_twice_differently_raises(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{limits}"\n[[corner]]\nname = "tt_025C_1v80"\nvdd = 1.7\n')
+    with pytest.raises(CornerError, match="sets vdd twice"):
+        read_corners(config)
+
+
+def test_unknown_corner_is_named():
+    corners = read_corners()
+    assert corner_named(corners, "ss_100C_1v60").vdd == 1.6
+    with pytest.raises(CornerError, match="unknown corner nokit_025C_1v80"):
+        corner_named(corners, "nokit_025C_1v80")

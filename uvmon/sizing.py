@@ -3,17 +3,15 @@ import re
 import shutil
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from uvmon.corners import ROOT, CornerError, read_corners, typical_corner
 from uvmon.models import ModelError, SimulationError, model_lines, run_ngspice
 from uvmon.frame import pfet_finger_limit
 from uvmon.tech import RuleError, Rules
 from uvmon.vtc import error_percent, switching_threshold
 
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "uvmon.toml"
 BUILD = ROOT / "build" / "sizing"
 DOCUMENT = ROOT / "doc" / "sizing.rst"
 COMMAND = "python3 -m uvmon.sizing"
@@ -29,56 +27,12 @@ class SizingError(Exception):
     """The sizing could not be run or its results cannot be read."""
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
 @dataclass
 class Sizing:
     found_um: float  # middle of the last bisection bracket
     chosen_nm: int
     drawn_nm: int
     thresholds: dict  # corner name -> {pfet width in nm: V_M in V}
-
-
-# CORNERS
-
-def read_corners(config=CONFIG):
-    """The [[corner]] entries of a sign-off configuration and the files it includes."""
-    corners = []
-    pending = [Path(config)]
-    while pending:
-        path = pending.pop(0)
-        try:
-            table = tomllib.loads(path.read_text())
-        except FileNotFoundError:
-            raise SizingError(f"configuration {path} not found") from None
-        except tomllib.TOMLDecodeError as error:
-            raise SizingError(f"configuration {path} is garbled: {error}") from None
-        included = table.get("include", [])
-        pending += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
-        for entry in table.get("corner", []):
-            try:
-                corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-            except (KeyError, TypeError, ValueError):
-                raise SizingError(f"corner {entry} in {path} needs a name, process, vdd and temp") from None
-            if corner.vdd <= 0:
-                raise SizingError(f"corner {corner.name} in {path} has a supply of {corner.vdd} V")
-            corners.append(corner)
-    if not corners:
-        raise SizingError(f"configuration {config} has no [[corner]]")
-    return corners
-
-
-def typical_corner(corners):
-    typical = [corner for corner in corners if corner.process == "tt"]
-    if len(typical) != 1:
-        raise SizingError(f"sizing needs exactly one tt corner, the configuration has {len(typical)}")
-    return typical[0]
 
 
 # WIDTHS
@@ -357,7 +311,7 @@ def main():
         corners = read_corners()
         sizing = size(corners, rules)
         text = document(sizing, corners, rules)
-    except (SizingError, SimulationError, ModelError, RuleError) as error:
+    except (SizingError, SimulationError, ModelError, RuleError, CornerError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     DOCUMENT.parent.mkdir(parents=True, exist_ok=True)

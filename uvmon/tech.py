@@ -41,17 +41,22 @@ class RuleError(Exception):
     """The rule table is missing a rule or cannot be read."""
 
 
+def read_toml(path, what, error):
+    """A TOML file as a dictionary; a missing or garbled file raises error, naming what it is."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{what} {path} not found") from None
+    except tomllib.TOMLDecodeError as garbled:
+        raise error(f"{what} {path} is garbled: {garbled}") from None
+
+
 class Rules:
     """The rule table, read and checked, with every length in integer nm."""
 
     def __init__(self, path=RULES_FILE):
         self.path = Path(path)
-        try:
-            table = tomllib.loads(self.path.read_text())
-        except FileNotFoundError:
-            raise RuleError(f"rule table {self.path} not found") from None
-        except tomllib.TOMLDecodeError as error:
-            raise RuleError(f"rule table {self.path} is garbled: {error}") from None
+        table = read_toml(self.path, "rule table", RuleError)
         grid = table.get("grid")
         if not isinstance(grid, (int, float)) or grid <= 0:
             raise RuleError(f"rule table {self.path} has no grid")
