@@ -1,4 +1,5 @@
 import shutil
+import time
 from pathlib import Path
 
 import gdstk
@@ -34,9 +35,27 @@ def test_device_under_model_limit_is_refused(tmp_path):
 
 
 def test_device_at_model_limit_is_drawn(rules):
-    assert devices.check_device(rules, "nfet_01v8", 0.42, 0.15) == ("n", None)
-    with pytest.raises(DeviceError, match="0.415 um"):
-        devices.check_device(rules, "pfet_01v8", 0.415, 0.15)
+    assert devices.check_device(rules, "MN0", "nfet_01v8", 0.42, 0.15) == ("n", None)
+    with pytest.raises(DeviceError, match="MP0: pfet_01v8 of width 0.415 um is under"):
+        devices.check_device(rules, "MP0", "pfet_01v8", 0.415, 0.15)
+
+
+def test_device_off_the_grid_is_refused(tmp_path):
+    with pytest.raises(DeviceError, match=r"MN0: nfet_01v8 of width 0\.4225 um is off the 0\.005 um grid"):
+        build_into(tmp_path, CASES / "off_grid")
+    assert written(tmp_path) == []
+
+
+@pytest.mark.parametrize("width", [0.4225, 0.4251])
+def test_width_off_the_grid_is_named(rules, width):
+    assert rules.grid == 5
+    with pytest.raises(DeviceError, match=rf"MN3: nfet_01v8 of width {width} um is off the 0\.005 um grid"):
+        devices.check_device(rules, "MN3", "nfet_01v8", width, 0.15)
+
+
+def test_length_off_the_grid_is_named(rules):
+    with pytest.raises(DeviceError, match=r"MP1: pfet_01v8 of length 0\.1502 um is off the 0\.005 um grid"):
+        devices.check_device(rules, "MP1", "pfet_01v8", 0.595, 0.1502)
 
 
 def test_unknown_device_is_refused(tmp_path):
@@ -59,6 +78,20 @@ def test_garbled_table_is_refused(tmp_path):
     with pytest.raises(RuleError, match="garbled"):
         build_into(tmp_path / "out", ROOT / "cells" / "uvmon_inv_1", table)
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unclosed", "subcircuit unclosed has no .ENDS"),
+    ("nested", "subcircuit nested_spare opens before nested is closed by .ENDS"),
+    ("stray_ends", ".ENDS with no subcircuit open"),
+    ("twice", "subcircuit twice is defined twice"),
+])
+def test_unbalanced_subcircuit_is_refused(tmp_path, case, message):
+    schematic = CASES / case / f"{case}.cdl"
+    with pytest.raises(SchematicError) as caught:
+        build_into(tmp_path, CASES / case)
+    assert str(caught.value) == f"{schematic}: {message}"
+    assert written(tmp_path) == []
 
 
 def test_missing_schematic_is_refused(tmp_path):
@@ -149,6 +182,18 @@ def test_inverters_fill_the_row_template(tmp_path, rules, name, sites):
     assert f"SIZE {width / 1000:.3f} BY 2.720 ;" in lef
     committed = (ROOT / "cells" / name / f"{name}.lef").read_text()
     assert lef == committed, "committed LEF is stale: run make views"
+
+
+def test_rebuild_is_byte_identical(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    build_into(first, ROOT / "cells" / "uvmon_inv_1")
+
+    # Without a fixed timestamp the GDS header takes the clock's second.
+    time.sleep(1.1)
+    build_into(second, ROOT / "cells" / "uvmon_inv_1")
+
+    for view in ("gds/uvmon_inv_1.gds", "lef/uvmon_inv_1.lef"):
+        assert (first / view).read_bytes() == (second / view).read_bytes(), f"{view} differs between builds"
 
 
 # ROUTER

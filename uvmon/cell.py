@@ -1,6 +1,7 @@
 """Builds a cell from its schematic and recipe: GDS and LEF."""
 
 import argparse
+import datetime
 import runpy
 import sys
 from dataclasses import dataclass
@@ -15,6 +16,10 @@ from .tech import LAYERS, Rules
 
 RAILS = ("VGND", "VPWR")
 WELLS = ("VNB", "VPB")
+
+# gdstk stamps the library with the current time unless told otherwise, and a rebuild
+# must give the same bytes, so every file carries the Unix epoch instead.
+GDS_TIMESTAMP = datetime.datetime(1970, 1, 1)
 
 
 @dataclass
@@ -45,7 +50,8 @@ def device_widths(rules, schematic):
     """The one finger width of each row, after refusing devices that cannot be drawn."""
     kinds, widths = {}, {"n": set(), "p": set()}
     for transistor in schematic.transistors:
-        kind, implant = devices.check_device(rules, transistor.model, transistor.width, transistor.length)
+        kind, implant = devices.check_device(rules, transistor.name, transistor.model,
+                                             transistor.width, transistor.length)
         if implant:
             raise BuildError(f"{transistor.name}: threshold implants are not placed yet")
         kinds[transistor.model] = kind
@@ -174,7 +180,7 @@ def write_gds(drawing, name, path):
         layer, texttype = LAYERS[layer_name]
         cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer, texttype=texttype))
     path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+    library.write_gds(str(path), timestamp=GDS_TIMESTAMP)
 
 
 def lef_rect(rect):

@@ -54,15 +54,20 @@ class Drawing:
         return [rect for rect in self.rects if rect.layer == layer and (net is None or rect.net == net)]
 
 
-def check_device(rules, model, width, length):
-    """Refuse a device that has no model at the drawn size."""
+def check_device(rules, name, model, width, length):
+    """Refuse a device that is off the grid or has no model at the drawn size."""
     if model not in DEVICES:
-        raise DeviceError(f"unknown device {model}; the generator draws {', '.join(sorted(DEVICES))}")
+        raise DeviceError(f"{name}: unknown device {model}; the generator draws {', '.join(sorted(DEVICES))}")
+    for quantity, value in (("width", width), ("length", length)):
+        nm = value * 1000
+        if abs(nm - round(nm)) > 1e-6 or round(nm) % rules.grid:
+            raise DeviceError(f"{name}: {model} of {quantity} {value} um is off the {rules.grid / 1000:g} um grid")
     smallest = rules.min_width(model)
     if round(width * 1000) < smallest:
-        raise DeviceError(f"{model} of width {width} um is under its model limit of {smallest / 1000} um")
+        raise DeviceError(f"{name}: {model} of width {width} um is under its model limit of {smallest / 1000} um")
     if round(length * 1000) != rules.nm("gate_length"):
-        raise DeviceError(f"{model} of length {length} um; the generator draws L = {rules.um('gate_length')} um only")
+        raise DeviceError(f"{name}: {model} of length {length} um; "
+                          f"the generator draws L = {rules.um('gate_length')} um only")
     return DEVICES[model]
 
 

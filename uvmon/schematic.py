@@ -49,16 +49,27 @@ def read_cdl(path, cell):
     path = Path(path)
     if not path.is_file():
         raise SchematicError(f"schematic {path} not found")
-    ports, transistors, inside = None, [], False
+    ports, transistors, inside, open_name = None, [], False, None
     for line in _lines(path.read_text()):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            inside = words[1] == cell
+            if len(words) < 2:
+                raise SchematicError(f"{path}: .SUBCKT without a name")
+            if open_name is not None:
+                raise SchematicError(f"{path}: subcircuit {words[1]} opens before {open_name} is closed by .ENDS")
+            open_name = words[1]
+            inside = open_name == cell
+            if inside and ports is not None:
+                raise SchematicError(f"{path}: subcircuit {cell} is defined twice")
             if inside:
                 ports = words[2:]
         elif keyword == ".ends":
-            inside = False
+            if open_name is None:
+                raise SchematicError(f"{path}: .ENDS with no subcircuit open")
+            if len(words) > 1 and words[1] != open_name:
+                raise SchematicError(f"{path}: subcircuit {open_name} is closed by .ENDS {words[1]}")
+            open_name, inside = None, False
         elif inside and keyword.startswith("m"):
             if len(words) < 6:
                 raise SchematicError(f"{path}: device line too short: {line}")
@@ -72,6 +83,8 @@ def read_cdl(path, cell):
             transistors.append(Transistor(words[0], *words[1:5], words[5], width, length))
         elif inside:
             raise SchematicError(f"{path}: line not understood: {line}")
+    if open_name is not None:
+        raise SchematicError(f"{path}: subcircuit {open_name} has no .ENDS")
     if ports is None:
         raise SchematicError(f"{path} has no subcircuit {cell}")
     if not transistors:
