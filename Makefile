@@ -2,12 +2,17 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS := $(sort $(dir $(wildcard cells/*/*.cdl)))
+CELL_NAMES := $(notdir $(patsubst %/,%,$(CELLS)))
 CONFIG := signoff/uvmon.toml
 TIMED = @scripts/timed
 
-.PHONY: all venv layout views sizing test signoff check clean
+.PHONY: all venv layout extract liberty verilog views sizing test signoff check clean
 
-all: layout
+# Workers of the characteriser (default: the number of cores)
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
+
+all: verilog
 	$(TIMED) signoff signoff run $(CONFIG)
 
 $(VENV)/installed: requirements.txt
@@ -21,20 +26,31 @@ venv: $(VENV)/installed
 layout: venv
 	$(TIMED) layout $(PY) -m uvmon.cell $(CELLS)
 
-# Refreshes the committed LEF from the rebuilt one.
-views: layout
-	for cell in $(CELLS); do name=$$(basename $$cell); cp build/lef/$$name.lef $$cell/; done
+# EXTRACTION, LIBERTY AND VERILOG
+extract: layout
+	$(TIMED) extract signoff extract $(CONFIG) $(CELL_NAMES)
+
+liberty: extract
+	$(TIMED) liberty $(PY) -m uvmon.characterise $(JOBS_FLAG) $(CELL_NAMES)
+
+verilog: liberty
+	$(TIMED) verilog $(PY) -m uvmon.verilog $(CELL_NAMES)
+
+# Refreshes the committed LEF, Liberty and Verilog from the rebuilt ones.
+views: verilog
+	for name in $(CELL_NAMES); do cp build/lef/$$name.lef build/verilog/$$name.v cells/$$name/; done
+	mkdir -p lib && cp build/lib/*.lib lib/
 
 sizing: venv
 	$(TIMED) sizing $(PY) -m uvmon.sizing
 
-test: layout
+test: verilog
 	$(TIMED) tests $(PY) -m pytest -q tests
 
-signoff: layout
+signoff: verilog
 	$(TIMED) signoff signoff run $(CONFIG)
 
 check: test signoff
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/sizing build/tests
+	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/sizing build/tests

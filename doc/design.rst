@@ -62,8 +62,10 @@ Generator
 
 ``python3 -m uvmon.cell cells/NAME`` builds one cell in these steps:
 
-#. Read the rule table (``uvmon/rules/sky130.toml``) and the schematic, and refuse any
-   device that has no model at its drawn size, any unknown device and any missing rule.
+#. Read the rule table (``uvmon/rules/sky130.toml``) and the schematic. A subcircuit that
+   is not closed by ``.ENDS`` or is defined twice is refused, as is any device that is
+   unknown, off the 0.005 um grid in width or length, or has no model at its drawn size, and
+   any missing rule.
 #. Place the gate columns in the recipe's order, each device sharing diffusion with the one
    to its left in the same row.
 #. Add licon columns, pushed towards the rail in rail columns and kept clear of the rail
@@ -74,10 +76,95 @@ Generator
 #. Round the width up to whole sites, then add the rails, wells, implants, hvtp band,
    markers and pins.
 #. Write the GDS into ``build/gds`` and the LEF into ``build/lef``. Nothing is written when a
-   step fails.
+   step fails. The GDS carries a fixed timestamp, so a rebuild gives the same bytes.
 
 Every value in the rule table is traced by ``python3 -m uvmon.trace`` to the kit: the
 KLayout decks, Magic's tech file, the model files, the unithd site and the kit's inv_1.
+
+Characterisation
+----------------
+
+``python3 -m uvmon.characterise`` writes one Liberty library for each corner of the limits
+file, ``lib/uvmon__tt_025C_1v80.lib`` and ``lib/uvmon__ss_100C_1v60.lib``. It simulates the
+netlists that ``signoff extract`` writes into ``build/extracted``, because those are the
+netlists that sign-off's arcs check simulates again. The deck copies the ``.param`` and
+``.include`` lines of the corner's section of the kit's combined model library, which loads in
+about 0.3 s where ``.lib sky130.lib.spice`` takes about 6 s. One ngspice process runs every
+transient of one cell at one corner from its ``.control`` section, on one thread and in its
+own folder under ``build/characterise``. A pool of workers (``-j``, by default the number of
+cores) takes one cell and corner each.
+
+The conventions are the kit's:
+
+- Delays are taken at 50% of the supply and slews from 20% to 80%, with
+  ``slew_derate_from_library`` 1.0.
+- The input is a straight ramp from rail to rail lasting slew / 0.6, so its 20% to 80% time
+  is the table's index. The load is an ideal capacitor. VPB is tied to VPWR and VNB to ground.
+- Tables are 7 by 7 over input slew and load. The index grids are in ``uvmon/grids.toml``.
+  Slews run from 0.01 to 1.5 ns, and loads from 0.5 to 180 fF for a cell of drive 1, scaled
+  by the drive that the same file gives each cell.
+
+Each table point is one transient in which the input rises and, half a window later, falls.
+Each half lasts the ramp plus a settling time of 1 ns and 80 ns/pF of load per unit of drive,
+and the output must be within 1% of its rail at the end of each half, or the run stops. The
+time step is the smaller of a twentieth of the ramp and a four-hundredth of the half.
+
+===================================  ==============================================================
+Figure                               Definition
+===================================  ==============================================================
+cell_rise, cell_fall                 input at 50% to output at 50%, by the output's edge
+rise_transition, fall_transition     output from 20% to 80%
+rise_power                           supply energy over the half in which the output rises, less
+                                     C_load VDD^2 and the leakage of the final state
+fall_power                           supply energy over the half in which the output falls, less
+                                     the leakage of the final state
+rise_capacitance, fall_capacitance   charge from the input's source over its edge and the
+                                     settling after it, over VDD, at the grid point given by
+                                     ``capacitance_point`` (0.053 ns, 3.5 fF per unit of drive)
+capacitance                          mean of rise and fall capacitance
+leakage_power                        VDD times the supply current at the operating point of each
+                                     input state, with gmin at 1e-15 S
+cell_leakage_power                   the largest state's leakage
+max_transition (input)               the largest slew of the grid
+max_capacitance, max_transition      the largest load of the grid, and the largest output
+(output)                             transition in the cell's tables
+===================================  ==============================================================
+
+The default gmin of 1e-12 S would add about 3 pW to each stage's leakage, which swamps the
+0.06 pW of uvmon_inv_1 with its input low. Where an arc depends on other inputs, every side
+state that lets the input switch the output is simulated, and each table point takes the
+slowest state (and the largest energy). The inverters have no side inputs.
+
+A measure that ngspice fails, a missing or garbled figure, or an output that does not cross a
+threshold or settle inside its window stops the run, and no library is written. The cell's
+function is given in its recipe (``FUNCTION``), its area is read from its LEF, and the arcs and
+their senses follow from the function.
+
+``python3 -m uvmon.verilog`` then writes each cell's Verilog model from the two libraries: the
+function, and a specify block with tt as typical (and minimum, until a fast corner exists) and
+ss as maximum. Each delay is the table value at the cell's FO4 point of that corner: the load
+index nearest four times the input's capacitance, and the slew index nearest the mean output
+transition there, both on a log scale. The model's comments give both points.
+
+Sign-off's arcs check simulates delays, slews, pin capacitance, leakage and energy again at
+chosen points. Besides, ``tests/test_second_opinions.py`` compares one point of each kind with
+a second simulation or a hand calculation:
+
+- one delay and one slew of uvmon_inv_1 at tt against a deck that loads the models through
+  ``.lib sky130.lib.spice tt``, within 1%;
+- the input capacitance of uvmon_inv_1 against Cox times its gate area (1.27 times, from
+  overlap and wiring), within 0.8 to 1.6 times;
+- rise plus fall energy at the fastest slew and smallest load against C VDD^2 of the output
+  node, where C sums the extracted capacitors on Y and the devices' junction and overlap
+  capacitance at both output levels (1.16 times), within 0.67 to 1.5 times;
+- the specify values against OpenSTA's ``report_dcalc`` at the point that the model states,
+  within 0.6 ps.
+
+A test inverter whose pfet has a quarter of the unit's W/L (``tests/cases/characterise``),
+characterised on the library's grid, must come out with cell_rise above 1.5 times cell_fall
+and rise_transition above 1.2 times fall_transition at every point, with a median ratio of
+transitions above 2, so a swapped edge is caught. At a 1.5 ns ramp into the smallest load
+the ramp sets both output edges, which is why the transition bound is lower.
 
 Build
 -----

@@ -57,8 +57,12 @@ def model_lines(corner):
     raise ModelError(f"{library} has no complete section .lib {corner}")
 
 
-def run_ngspice(deck, folder):
-    """Run a deck in batch mode in its own folder and return what ngspice printed."""
+def run_ngspice(deck, folder, tolerate=None):
+    """Run a deck in batch mode in its own folder and return what ngspice printed.
+
+    Error lines that match tolerate (a compiled pattern) are left to the caller, which
+    reads them from run.log; any other error line fails the run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
@@ -70,7 +74,8 @@ def run_ngspice(deck, folder):
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
 
-    errors = list(dict.fromkeys(line.strip() for line in log.splitlines() if ERROR.search(line)))
+    errors = list(dict.fromkeys(line.strip() for line in log.splitlines()
+                                if ERROR.search(line) and not (tolerate and tolerate.search(line))))
     if result.returncode or errors:
         found = "; ".join(errors[:8]) or "no message"
         raise SimulationError(f"ngspice exited {result.returncode} in {folder}: {found}")

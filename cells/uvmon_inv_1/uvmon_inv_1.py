@@ -1,1 +1,2 @@
 ORDER = [("MN0", "MP0"), (None, "MP1")]
+FUNCTION = {"Y": "!A"}

@@ -1,4 +1,8 @@
 // Symmetric inverter, one unit stage.
+// Written by python3 -m uvmon.verilog from uvmon__tt_025C_1v80.lib (typical and minimum) and uvmon__ss_100C_1v60.lib (maximum).
+// Each delay is the Liberty table at a grid point of its corner near FO4: the load index
+// nearest four times the input's capacitance, and the slew index nearest the output
+// transition there.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -14,6 +18,11 @@ module uvmon_inv_1 (
 `endif
 );
     assign Y = ~A;
+
+    specify
+        // A to Y at 0.053 ns and 0.0095 pF (typical), 0.12 ns and 0.0095 pF (maximum)
+        (A => Y) = (0.074:0.074:0.122, 0.080:0.080:0.153);
+    endspecify
 endmodule
 
 `default_nettype wire

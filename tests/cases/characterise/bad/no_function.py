@@ -1,0 +1,1 @@
+ORDER = [("MN0", "MP0"), (None, "MP1")]

@@ -1,0 +1,17 @@
+# The window closes about 1 ps after the input ramp, too early for the output edge to
+# finish, so delay or transition measures fail in ngspice.
+
+slew_ns = [0.01, 0.12]
+load_pf = [0.0005, 0.0095]
+capacitance_point = [1, 1]
+
+[drive]
+uvmon_inv_1 = 1
+
+[window]
+lead_ns = 0.05
+settle_ns = 0.001
+settle_ns_per_pf = 0.001
+settled_pct = 1
+steps_per_ramp = 20
+steps_per_edge = 400

@@ -1,0 +1,1 @@
+FUNCTION = {"Y": "!A | B & !B"}

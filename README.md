@@ -20,8 +20,17 @@ What is not built or not met yet is listed, with its reason, in `signoff/pending
     make          # build the library and run sign-off
     make check    # run the tests and sign-off (the CI command)
 
-Other targets: `make layout` rebuilds only the layouts and LEF, `make views` copies the rebuilt LEF
-over the committed one, and `make sizing` reruns the inverter sizing sweep that writes
+`make` runs these steps in order, and each can be run alone:
+
+| Target | Step |
+|---|---|
+| `make layout` | layouts into `build/gds` and LEF into `build/lef` |
+| `make extract` | `signoff extract`, which writes the netlists in `build/extracted` |
+| `make liberty` | characterisation of the extracted netlists into `build/lib`, one library a corner (`JOBS=N` sets the workers) |
+| `make verilog` | Verilog models with specify delays from that Liberty, into `build/verilog` |
+
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, which sign-off
+compares with every rebuild. `make sizing` reruns the inverter sizing sweep that writes
 `doc/sizing.rst`.
 
 ## Sign-off
@@ -33,16 +42,17 @@ SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Tools
 
-From the machine: magic, netgen, klayout, ngspice, and `signoff`, with the sky130A kit under
-`$PDK_ROOT`. Python packages (gdstk, pytest) come from PyPI through `requirements.txt` and are
-installed into `build/venv` by the Makefile.
+From the machine: magic, netgen, klayout, ngspice, OpenSTA (`sta`) and `signoff`, with the sky130A
+kit under `$PDK_ROOT`. `.ci/run` installs Icarus Verilog from Debian's packages where it is missing. Python packages (gdstk, pytest) come from PyPI through
+`requirements.txt` and are installed into `build/venv` by the Makefile.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `cells/NAME/` | schematic (`NAME.cdl`), recipe (`NAME.py`), Verilog model, generated LEF |
-| `uvmon/` | generator: rule table and layer map, devices, placer, router, row frame, cell builder |
+| `cells/NAME/` | schematic (`NAME.cdl`), recipe (`NAME.py`, with the cell's function), generated Verilog model and LEF |
+| `lib/` | generated Liberty, one library a corner (`uvmon__tt_025C_1v80.lib`, `uvmon__ss_100C_1v60.lib`) |
+| `uvmon/` | generator (rule table and layer map, devices, placer, router, row frame, cell builder), characteriser with its index grids, Liberty and Verilog writers |
 | `benches/` | ngspice decks that sign-off runs on the extracted netlists |
 | `signoff/` | sign-off configuration, the locked limits file, the pending list |
 | `doc/` | design notes, sizing results and the design review |
