@@ -169,10 +169,33 @@ the ramp sets both output edges, which is why the transition bound is lower.
 Build
 -----
 
-``make`` in a clean clone of main, with an empty HOME, took 19.2 s of wall time on this
-machine (nproc reports 8 cores), of which sign-off took 8 s. It was run as
-``git clone main ci-make && cd ci-make && HOME=$(mktemp -d) make``. The CI log prints the
-time of each step.
+``make`` in a clean clone of main at commit 5fa2c1c, with an empty HOME, took 39.1 s of wall
+time on this machine (nproc reports 8 cores). The steps printed 2 s for extraction, 13 s for
+characterisation and 10 s for sign-off, and the venv install, which prints no time, took most
+of the rest. It was run as ``git clone main ci-make && cd
+ci-make && HOME=$(mktemp -d) make``. The CI log prints the time of each step.
+
+Characterisation run time
+-------------------------
+
+Each cell takes one ngspice process a corner, which runs one transient for each of the 49
+table points (both input edges in each) and one operating point for each input state. The
+times below were printed by ``taskset -c 0,1 make liberty JOBS=2``, the first of two runs in a
+clean clone of main at commit 5fa2c1c, so two workers shared two cores.
+
+============  ============  ==========  ================  ========
+Cell          Corner        Transients  Operating points  Time (s)
+============  ============  ==========  ================  ========
+uvmon_inv_1   tt_025C_1v80  49          2                 4.1
+uvmon_inv_4   tt_025C_1v80  49          2                 12.5
+uvmon_inv_1   ss_100C_1v60  49          2                 4.3
+uvmon_inv_4   ss_100C_1v60  49          2                 12.9
+============  ============  ==========  ================  ========
+
+The whole step took 21.3 s, and 21.9 s in the second run, against the 2 minutes that we
+allow both inverters at both corners on 2 cores. An earlier run of the same step on the
+uncommitted tree took 15.9 s. uvmon_inv_4 takes about three times as long as uvmon_inv_1
+because its netlist holds four times the devices.
 
 Rules for the flops and the block
 ---------------------------------

@@ -80,9 +80,10 @@ Findings of the plan review
      - costly
      - Budget in simulation counts; ``make layout`` rebuilds only layouts and LEF for the
        faults.
-     - The CI log prints the time of each step (``scripts/timed``). ``make`` from a clean
-       clone took 19 s for the two inverters (``doc/design.rst``, section Build). No fault is listed
-       yet.
+     - The CI log prints the time of each step (``scripts/timed``) and the transients and time
+       of each cell and corner that is characterised. ``make`` from a clean clone took 39 s for
+       the two inverters with their Liberty (``doc/design.rst``, sections Build and
+       Characterisation run time). No fault is listed yet.
    * - R8
      - The F = 64 clock buffer is about three times the width of buf_8.
      - Stages of 1, 3, 8 and 23 units need about 35 pfet fingers.

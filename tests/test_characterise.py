@@ -242,6 +242,21 @@ def test_input_that_never_switches_the_output():
         assemble(cell, grid, corner, transients, made_up_values(cell, transients, corner.vdd))
 
 
+@pytest.mark.parametrize("share, settled", [(0.0099, True), (0.0101, False)])
+def test_output_just_outside_its_rail_is_refused(share, settled):
+    cell = Cell("inv", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], Path("inv.spice"), {"Y": Function("!A")}, 1.0)
+    grid = read_grid("uvmon_inv_1", SMALL)
+    corner = Corner(TYPICAL, "tt", 1.8, 25.0)
+    transients = plan(cell, grid)
+    values = made_up_values(cell, transients, corner.vdd)
+    values["vb" + transients[0].key] = corner.vdd * (1 - share)
+    if settled:
+        assemble(cell, grid, corner, transients, values)
+    else:
+        with pytest.raises(CharacterisationError, match="not within 1% of 1.8 V"):
+            assemble(cell, grid, corner, transients, values)
+
+
 def test_crossing_after_its_half_is_refused():
     cell = Cell("inv", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], Path("inv.spice"), {"Y": Function("!A")}, 1.0)
     grid = read_grid("uvmon_inv_1", SMALL)

@@ -245,7 +245,7 @@ def deck(cell, grid, corner, transients):
     for transient in transients:
         key, out, pin = transient.key, transient.output.lower(), transient.pin.lower()
         load = grid.loads[transient.load] * PF
-        (start, second, _), (_, stop, _) = transient.edges
+        stop = transient.edges[1][1]
         step = min(transient.ramp / grid.window["steps_per_ramp"], transient.half / grid.window["steps_per_edge"])
         lines += [f"* {transient.output} from {transient.pin}, slew {grid.slews[transient.slew]:g} ns, "
                   f"load {grid.loads[transient.load]:g} pF, side {when(transient.state) or 'none'}"]
