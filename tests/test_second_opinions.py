@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import subprocess
@@ -29,8 +30,13 @@ def pdk_root():
     return Path(root)
 
 
+@functools.cache
+def library(corner):
+    return read_library(LIBERTY[corner].read_text())
+
+
 def library_cell(corner, name):
-    return read_library(LIBERTY[corner].read_text()).one("cell", name)
+    return library(corner).one("cell", name)
 
 
 def extracted(name):

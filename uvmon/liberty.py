@@ -143,27 +143,24 @@ class Table:
 
     def at(self, slew, load):
         """Bilinear interpolation inside the grid; a point outside it is refused."""
-        row, low_slew, high_slew = _bracket(self.slews, slew, "slew")
-        column, low_load, high_load = _bracket(self.loads, load, "load")
-        s = (slew - low_slew) / (high_slew - low_slew) if high_slew > low_slew else 0.0
-        c = (load - low_load) / (high_load - low_load) if high_load > low_load else 0.0
-        last_row, last_column = len(self.slews) - 1, len(self.loads) - 1
-        value = lambda i, j: self.values[min(row + i, last_row)][min(column + j, last_column)]
-        return ((1 - s) * (1 - c) * value(0, 0) + (1 - s) * c * value(0, 1)
-                + s * (1 - c) * value(1, 0) + s * c * value(1, 1))
+        row, next_row, s = _bracket(self.slews, slew, "slew")
+        column, next_column, c = _bracket(self.loads, load, "load")
+        values = self.values
+        return ((1 - s) * (1 - c) * values[row][column] + (1 - s) * c * values[row][next_column]
+                + s * (1 - c) * values[next_row][column] + s * c * values[next_row][next_column])
 
     def largest(self):
         return max(max(row) for row in self.values)
 
 
 def _bracket(index, point, what):
+    """The positions either side of a point in an index, and its share of the way between them."""
     if not index[0] <= point <= index[-1]:
         raise LibertyError(f"{what} {point:g} lies outside the table's {index[0]:g} to {index[-1]:g}")
-    position = min(bisect.bisect_right(index, point) - 1, len(index) - 2)
-    position = max(position, 0)
     if len(index) == 1:
-        return 0, index[0], index[0]
-    return position, index[position], index[position + 1]
+        return 0, 0, 0.0
+    low = min(bisect.bisect_right(index, point) - 1, len(index) - 2)
+    return low, low + 1, (point - index[low]) / (index[low + 1] - index[low])
 
 
 def nearest(index, point):
