@@ -6,13 +6,13 @@ CELL_NAMES := $(notdir $(patsubst %/,%,$(CELLS)))
 CONFIG := signoff/uvmon.toml
 TIMED = @scripts/timed
 
-.PHONY: all venv layout extract liberty verilog views sizing test signoff check clean
+.PHONY: all venv layout extract liberty verilog comparison views access datasheets sizing block test signoff check clean
 
 # Workers of the characteriser (default: the number of cores)
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
-all: verilog
+all: verilog datasheets block
 	$(TIMED) signoff signoff run $(CONFIG)
 
 $(VENV)/installed: requirements.txt
@@ -36,21 +36,42 @@ liberty: extract
 verilog: liberty
 	$(TIMED) verilog $(PY) -m uvmon.verilog $(CELL_NAMES)
 
-# Refreshes the committed LEF, Liberty and Verilog from the rebuilt ones.
-views: verilog
-	for name in $(CELL_NAMES); do cp build/lef/$$name.lef build/verilog/$$name.v cells/$$name/; done
+# COMPARISON WITH THE KIT'S CELLS
+# The kit's counterparts are extracted here as well. The note's second opinions read our
+# Liberty, so the step follows liberty rather than extract.
+comparison: liberty
+	$(TIMED) comparison $(PY) -m uvmon.compare
+
+# DATASHEETS
+datasheets: liberty comparison
+	$(TIMED) datasheets $(PY) -m uvmon.datasheet --out build/datasheet $(CELL_NAMES)
+
+# Refreshes the committed LEF, Liberty, Verilog and datasheets from the rebuilt ones.
+views: verilog datasheets
+	for name in $(CELL_NAMES); do \
+		cp build/lef/$$name.lef build/verilog/$$name.v build/datasheet/$$name/$$name*.md build/datasheet/$$name/$$name*.svg cells/$$name/; \
+	done
 	mkdir -p lib && cp build/lib/*.lib lib/
+
+# Access points of OpenROAD's pin access on each signal pin, beside the kit's inv_1
+access: layout
+	openroad -python -exit $(if $(JOBS),-threads $(JOBS)) scripts/pin_access.py \
+		$(foreach name,$(CELL_NAMES),--lef build/lef/$(name).lef) sky130_fd_sc_hd__inv_1 $(CELL_NAMES)
+
+# ROUTED BLOCK
+block: liberty
+	PYTHON=$(PY) scripts/block
 
 sizing: venv
 	$(TIMED) sizing $(PY) -m uvmon.sizing
 
-test: verilog
+test: verilog comparison block
 	$(TIMED) tests $(PY) -m pytest -q tests
 
-signoff: verilog
+signoff: verilog datasheets block
 	$(TIMED) signoff signoff run $(CONFIG)
 
 check: test signoff
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/sizing build/tests
+	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/sizing build/datasheet build/comparison build/block build/tests

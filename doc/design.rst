@@ -17,7 +17,8 @@ lower left. We keep the kit's edges for everything that a neighbour can touch:
   1.015 um, psdm from 1.355 um, npc from 0.975 to 1.345 um, all across the full width.
 - areaid.standardc and the prBoundary on the outline.
 - Signal pins on li1 (li1.pin, li1.label), each covering a crossing of the 0.46 um
-  horizontal and 0.34 um vertical tracks where there is room.
+  horizontal and 0.34 um vertical tracks where there is room, and holding the via pad
+  around every crossing that it covers.
 
 We use nfet_01v8 and pfet_01v8 at L = 0.15 um, and no device narrower than 0.42 um, the
 smallest width that has a model. The kit's cells use pfet_01v8_hvt, and each of them draws
@@ -73,13 +74,92 @@ Generator
 #. Route on li1: straps over the licon columns, rail drops, one channel track between the
    rows for each signal net with more than one column, and the input pad (a poly contact
    inside the npc band) at the left end.
-#. Round the width up to whole sites, then add the rails, wells, implants, hvtp band,
-   markers and pins.
+#. Round the width up to whole sites, then add the rails, wells, implants, hvtp band and
+   markers.
+#. Grow the signal pins over their via pads (see LEF below) and add the pins.
 #. Write the GDS into ``build/gds`` and the LEF into ``build/lef``. Nothing is written when a
    step fails. The GDS carries a fixed timestamp, so a rebuild gives the same bytes.
 
 Every value in the rule table is traced by ``python3 -m uvmon.trace`` to the kit: the
 KLayout decks, Magic's tech file, the model files, the unithd site and the kit's inv_1.
+
+LEF
+---
+
+The LEF starts with ``VERSION 5.7``, ``DIVIDERCHAR "/"`` and ``BUSBITCHARS "[]"`` and ends
+with ``END LIBRARY``, as the kit's does. We leave out the kit's ``NOWIREEXTENSIONATPIN ON``,
+which is obsolete since LEF 5.6 and draws a warning (LEFPARS-2008) from OpenROAD's parser in
+every file that holds it.
+
+Each signal pin carries the antenna figures that OpenROAD's antenna check and repair read,
+in um^2 with six decimals:
+
+- ANTENNAGATEAREA on a pin that drives gates, which is the area of the net's poly over
+  diffusion.
+- ANTENNADIFFAREA on a pin with source or drain diffusion. The diffusion outside the poly
+  falls into islands, each island takes the net of the licons on it, and the islands of the
+  pin's net are added up.
+
+Both are taken from the drawn rectangles, so they follow the layout. A pin with gates and
+diffusion gets both lines, gate area first.
+
+=============  ===  ===============  ===============
+Cell           Pin  ANTENNAGATEAREA  ANTENNADIFFAREA
+=============  ===  ===============  ===============
+uvmon_inv_1    A    0.241500
+uvmon_inv_1    Y                     0.277900
+uvmon_inv_4    A    0.966000
+uvmon_inv_4    Y                     0.901600
+=============  ===  ===============  ===============
+
+``tests/test_antenna.py`` checks uvmon_inv_1 against counts that use none of the drawn
+geometry. The gate area must equal the sum of W L of the devices that A gates in the
+schematic. The drain area must equal W times the drain length from the rule table, which is
+licon.11 + licon.3 + licon.5a for the nfet's drain at the end of its row, and licon.11 +
+licon.3 + licon.11, counted once, for the drain that the two pfets share. Both cells also
+agree with the w, l, ad and as of Magic's extraction within 1e-5 um^2.
+
+OpenROAD's router reaches an li1 pin through a via to met1, first at the crossings of the li1
+tracks, and the via's li1 pad is the mcon itself (ct.1_a square), since li1 need not enclose
+an mcon. The generator grows each
+signal pin until it holds the pad around every crossing that it covers. Each step widens one
+of the pin's largest rectangles over one missing pad, taking the smallest growth that keeps
+li.3 from other nets, leaves no gap under li.3 within the net and stays li.3 / 2 inside the
+cell's sides. A crossing where no growth fits keeps its pad over the edge of the pin. In both
+inverters this moves the left and lower edges of A out by 0.01 and 0.035 um. In uvmon_inv_4
+it also widens the second Y column to 0.23 um and lowers the channel wire of Y by 0.035 um.
+
+``scripts/pin_access.py`` measures the result in OpenROAD. It reads the platform's tech LEF,
+the kit's cell LEF and ours, places each cell alone in one row of unithd sites in R0, makes
+the platform's tracks, sets met1 to met5 as routing layers and runs ``pin_access``. It then
+counts the access points stored on each signal pin, the points on a track crossing, and the
+points at which the li1 pad of the via L1M1_PR lies inside the pin. A missing or unreadable
+LEF, an unknown cell or a pin without a point stops it with an error. The table was printed
+by ``make access JOBS=2``, which runs::
+
+    openroad -python -exit -threads 2 scripts/pin_access.py \
+        --lef build/lef/uvmon_inv_1.lef --lef build/lef/uvmon_inv_4.lef \
+        sky130_fd_sc_hd__inv_1 uvmon_inv_1 uvmon_inv_4
+
+with OpenROAD 26Q2.
+
+======================  ===  ======  ===========  ==========
+Cell                    Pin  Points  On crossing  Pad inside
+======================  ===  ======  ===========  ==========
+sky130_fd_sc_hd__inv_1  A    16      0            16
+sky130_fd_sc_hd__inv_1  Y    6       0            6
+uvmon_inv_1             A    7       2            7
+uvmon_inv_1             Y    5       5            5
+uvmon_inv_4             A    7       2            7
+uvmon_inv_4             Y    14      14           14
+======================  ===  ======  ===========  ==========
+
+The count alone says little about a pin. The kit's inv_1 covers no crossing, and all of its
+points lie off the tracks. Our Y pins cover 5 and 14 crossings and get exactly those points.
+Our A pins cover two crossings, and OpenROAD adds five points off the tracks to them. With
+the LEF of commit a977861, before the pins were grown, the same script found 5 points on A
+of both inverters with 1 pad inside, 5 points on Y of uvmon_inv_1 with 5 inside, and 13
+points on Y of uvmon_inv_4 with 5 inside.
 
 Characterisation
 ----------------
@@ -165,6 +245,84 @@ characterised on the library's grid, must come out with cell_rise above 1.5 time
 and rise_transition above 1.2 times fall_transition at every point, with a median ratio of
 transitions above 2, so a swapped edge is caught. At a 1.5 ns ramp into the smallest load
 the ramp sets both output edges, which is why the transition bound is lower.
+
+Datasheets
+----------
+
+``python3 -m uvmon.datasheet`` (``make datasheets``) writes a one-page datasheet for each cell,
+``cells/NAME/NAME.md``, with two SVG plots beside it. The page gives the function from the
+recipe, the description from the schematic's title line, the pins with their capacitance from
+Liberty, the width and area from the LEF, the main Liberty figures at tt and ss, and the
+comparison with the kit's counterpart that ``make comparison`` writes to
+``build/comparison/comparison.json`` (``--comparison`` names another file). It names the make
+targets that its figures come from, and no date or commit, so a rebuild gives the same bytes.
+
+- Timing is read from the Liberty tables at a 50 ps input slew and a 10 fF load. The delay plot
+  takes cell_rise and cell_fall at the same slew and at every load of the table, on log axes.
+- The transfer curve is a DC sweep of the extracted netlist at each corner in 0.5 mV steps, with
+  the output unloaded, on one ngspice thread in ``build/datasheet/NAME/CORNER``. Its switching
+  threshold is found by ``uvmon/vtc.py``. ``tests/test_datasheet.py`` runs ``benches/vtc.sp`` at
+  tt with the same models and requires the two to agree within 0.1 mV. Both gave 0.9002 V for
+  uvmon_inv_1 on the layout of commit a977861.
+- With A high the pfets are off and set the leakage. Ours are the standard-threshold
+  pfet_01v8, where the kit's cells use pfet_01v8_hvt, so the page states the ratio of the two
+  cells' leakage_high_pW at each corner, with the pfet models read from the two netlists.
+- The plots are written by ``uvmon/svg.py``, our own writer, with coordinates to two decimals
+  and no ids or timestamps.
+
+A missing comparison, cell, corner or field, or a figure that is not a number of zero or more,
+stops the run with a message, and no page is written. So does a comparison whose width or area
+for our cell differs from the LEF (by more than 0.0001 um²), because it was made from another
+layout.
+
+Block
+-----
+
+``block/uvmon_block.v`` is an 8-bit accumulator that adds or subtracts an operand every
+cycle, in three pipeline stages: the input registers, the accumulator and the output
+registers. Subtraction adds the inverted operand with a carry in of one. Each register is a
+bank of ``pipeline_reg``, one sky130_fd_sc_hd__dfxtp_1 a bit, so a monitor flop takes the
+place of the kit's flop in that one module. Our cells do work that the block needs:
+
+- eight uvmon_inv_1 invert the registered operand for subtraction;
+- eight uvmon_inv_4 drive the result ports from output registers that hold the complement.
+
+``make block`` runs ``scripts/block``, which runs the installed OpenROAD-flow-scripts
+(platform sky130hd) on ``block/config.mk`` in ``build/block`` with ``NUM_CORES`` set to the
+cores that ``nproc`` reports and ``OR_SEED = 1``. ADDITIONAL_LEFS, ADDITIONAL_LIBS and
+ADDITIONAL_GDS name the views just rebuilt in ``build/``, so the block always holds the cells
+as they are now drawn. The flow times the typical corner only, because the platform's
+LIB_FILES hold only the kit's tt_025C_1v80 library, and ours is added at the same corner. The
+SDC sets a 3.0 ns clock with 50 ps of uncertainty, a fifth of the cycle as input and output
+budget, an inv_2 driving each input and 20 fF on each output.
+
+Our instances are held as the RTL names them in three ways:
+
+- ``DONT_USE_CELLS`` holds ``uvmon_*``, so neither ABC nor the resizer picks one of our cells
+  on its own. Yosys reads our Liberty as black boxes, so the instances of the RTL stay.
+- ``block/keep_cells.tcl`` marks every uvmon instance dont_touch at the start of floorplan,
+  before its timing repair. The mark is kept in the database through placement, clock tree
+  and routing, so the resizer can neither size nor swap them.
+- ``global_connect`` skips dont_touch instances (ODB-0383), which left the supply pins of our
+  cells unconnected in the first run. ``block/free_cells.tcl`` lifts the mark for the power
+  grid step, and ``keep_cells.tcl`` sets it again after it.
+
+``tests/test_block.py`` elaborates the RTL in Yosys and requires the final netlist to hold
+exactly the same uvmon instances, by name and cell. A copy of the netlist with one
+uvmon_inv_4 renamed to the kit's inv_4 must fail that comparison.
+
+The same tests simulate the RTL and the routed netlist (``6_final.v``) in Icarus Verilog with
+the kit's functional models at unit delay and our cells' Verilog models, on the 400 vectors
+of ``tests/cases/block/vectors.txt`` (``make_vectors.py``, seed 7). Both traces must equal
+each other and a Python model of the pipeline (``uvmon/block.py``) on every cycle after the
+first clear has reached the port, which is 398 of the 400. A copy of the netlist with two
+port drivers crossed must fail it.
+
+``block/report.md`` is written after each flow run by ``python3 -m uvmon.block report`` from
+the flow's metrics, SDC and final DEF. Its figures are checked in the tests against a second
+source: the cell area against the LEF sizes of the DEF's components, the utilisation against
+the DEF's rows, and both worst slacks against a fresh OpenSTA run on the final netlist with
+its SPEF, within 2 ps.
 
 Build
 -----

@@ -84,9 +84,9 @@ library ("uvmon__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0025506417;
-            rise_capacitance : 0.0025509667;
-            fall_capacitance : 0.0025503167;
+            capacitance : 0.0025588222;
+            rise_capacitance : 0.0025591611;
+            fall_capacitance : 0.0025584833;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -105,46 +105,46 @@ library ("uvmon__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0147312000, 0.0187490000, 0.0292127000, 0.0567731000, 0.1272510000, 0.3223840000, 0.8304790000", \
-                    "0.0198981000, 0.0237692000, 0.0342053000, 0.0618904000, 0.1324840000, 0.3276790000, 0.8358020000", \
-                    "0.0279483000, 0.0341036000, 0.0463356000, 0.0739450000, 0.1446330000, 0.3399220000, 0.8480900000", \
-                    "0.0380136000, 0.0477794000, 0.0672565000, 0.1015150000, 0.1720620000, 0.3673490000, 0.8755570000", \
-                    "0.0505396000, 0.0654957000, 0.0964361000, 0.1516050000, 0.2383840000, 0.4332870000, 0.9413100000", \
-                    "0.0653049000, 0.0868509000, 0.1328090000, 0.2193250000, 0.3584020000, 0.5871160000, 1.0941800000", \
-                    "0.0808349000, 0.1111310000, 0.1766280000, 0.3041490000, 0.5215470000, 0.8835410000, 1.4478400000");
+                    values("0.0147464000, 0.0187658000, 0.0292313000, 0.0567931000, 0.1272710000, 0.3224050000, 0.8305000000", \
+                    "0.0199125000, 0.0237840000, 0.0342225000, 0.0619095000, 0.1325050000, 0.3277000000, 0.8358230000", \
+                    "0.0279682000, 0.0341222000, 0.0463512000, 0.0739629000, 0.1446520000, 0.3399420000, 0.8481110000", \
+                    "0.0380384000, 0.0478022000, 0.0672760000, 0.1015320000, 0.1720800000, 0.3673690000, 0.8755780000", \
+                    "0.0505710000, 0.0655236000, 0.0964595000, 0.1516250000, 0.2384010000, 0.4333060000, 0.9413300000", \
+                    "0.0653433000, 0.0868848000, 0.1328380000, 0.2193490000, 0.3584220000, 0.5871330000, 1.0942000000", \
+                    "0.0808828000, 0.1111730000, 0.1766630000, 0.3041780000, 0.5215700000, 0.8835600000, 1.4478600000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0172671000, 0.0219141000, 0.0338865000, 0.0651596000, 0.1449140000, 0.3656320000, 0.9403070000", \
-                    "0.0214133000, 0.0260197000, 0.0381418000, 0.0697098000, 0.1496700000, 0.3704880000, 0.9452030000", \
-                    "0.0293368000, 0.0356720000, 0.0487971000, 0.0804854000, 0.1607140000, 0.3817110000, 0.9565040000", \
-                    "0.0392962000, 0.0488995000, 0.0688131000, 0.1054920000, 0.1857040000, 0.4068640000, 0.9817740000", \
-                    "0.0521793000, 0.0665268000, 0.0967784000, 0.1532110000, 0.2466470000, 0.4674190000, 1.0422600000", \
-                    "0.0677690000, 0.0886576000, 0.1330460000, 0.2178540000, 0.3606870000, 0.6093970000, 1.1830200000", \
-                    "0.0846704000, 0.1145660000, 0.1785930000, 0.3021830000, 0.5159920000, 0.8903280000, 1.5098900000");
+                    values("0.0172865000, 0.0219347000, 0.0339092000, 0.0651837000, 0.1449390000, 0.3656570000, 0.9403320000", \
+                    "0.0214311000, 0.0260389000, 0.0381629000, 0.0697329000, 0.1496950000, 0.3705130000, 0.9452280000", \
+                    "0.0293582000, 0.0356920000, 0.0488163000, 0.0805070000, 0.1607370000, 0.3817360000, 0.9565290000", \
+                    "0.0393211000, 0.0489224000, 0.0688341000, 0.1055110000, 0.1857260000, 0.4068870000, 0.9817980000", \
+                    "0.0522090000, 0.0665544000, 0.0968022000, 0.1532330000, 0.2466670000, 0.4674410000, 1.0422900000", \
+                    "0.0678059000, 0.0886908000, 0.1330740000, 0.2178780000, 0.3607090000, 0.6094180000, 1.1830500000", \
+                    "0.0847177000, 0.1146080000, 0.1786280000, 0.3022110000, 0.5160160000, 0.8903500000, 1.5099000000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0107571000, 0.0161928000, 0.0311338000, 0.0718554000, 0.1770270000, 0.4687790000, 1.2286900000", \
-                    "0.0122995000, 0.0167604000, 0.0311334000, 0.0718595000, 0.1770300000, 0.4687800000, 1.2286900000", \
-                    "0.0199524000, 0.0239694000, 0.0346441000, 0.0719046000, 0.1770450000, 0.4687850000, 1.2286900000", \
-                    "0.0316058000, 0.0380508000, 0.0512342000, 0.0805964000, 0.1771980000, 0.4688180000, 1.2287000000", \
-                    "0.0518055000, 0.0623101000, 0.0831665000, 0.1198320000, 0.1967100000, 0.4688480000, 1.2287700000", \
-                    "0.0871022000, 0.1025590000, 0.1355200000, 0.1944860000, 0.2868190000, 0.5059080000, 1.2289000000", \
-                    "0.1554070000, 0.1763870000, 0.2234590000, 0.3154150000, 0.4634180000, 0.7050120000, 1.2945900000");
+                    values("0.0107636000, 0.0161982000, 0.0311395000, 0.0718614000, 0.1770330000, 0.4687850000, 1.2286900000", \
+                    "0.0122995000, 0.0167646000, 0.0311404000, 0.0718652000, 0.1770360000, 0.4687860000, 1.2286900000", \
+                    "0.0199566000, 0.0239677000, 0.0346460000, 0.0719097000, 0.1770500000, 0.4687910000, 1.2287000000", \
+                    "0.0316114000, 0.0380573000, 0.0512379000, 0.0805978000, 0.1772040000, 0.4688240000, 1.2287100000", \
+                    "0.0518219000, 0.0623186000, 0.0831720000, 0.1198350000, 0.1967130000, 0.4688540000, 1.2287800000", \
+                    "0.0871217000, 0.1025750000, 0.1355300000, 0.1944920000, 0.2868210000, 0.5059110000, 1.2289000000", \
+                    "0.1554300000, 0.1764090000, 0.2234760000, 0.3154260000, 0.4634230000, 0.7050140000, 1.2945900000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0101149000, 0.0155162000, 0.0303925000, 0.0709792000, 0.1758380000, 0.4667440000, 1.2244500000", \
-                    "0.0107365000, 0.0156244000, 0.0304052000, 0.0709890000, 0.1758430000, 0.4667440000, 1.2244500000", \
-                    "0.0167531000, 0.0209335000, 0.0324801000, 0.0710482000, 0.1758590000, 0.4667540000, 1.2244600000", \
-                    "0.0270891000, 0.0335357000, 0.0467959000, 0.0773551000, 0.1758760000, 0.4667790000, 1.2244700000", \
-                    "0.0453514000, 0.0551456000, 0.0755008000, 0.1127640000, 0.1913400000, 0.4669160000, 1.2245500000", \
-                    "0.0790734000, 0.0932516000, 0.1231900000, 0.1797310000, 0.2738870000, 0.4962820000, 1.2246100000", \
-                    "0.1452970000, 0.1651220000, 0.2079080000, 0.2904860000, 0.4324340000, 0.6796210000, 1.2757800000");
+                    values("0.0101200000, 0.0155215000, 0.0303982000, 0.0709852000, 0.1758440000, 0.4667500000, 1.2244600000", \
+                    "0.0107378000, 0.0156283000, 0.0304102000, 0.0709948000, 0.1758490000, 0.4667500000, 1.2244600000", \
+                    "0.0167587000, 0.0209352000, 0.0324815000, 0.0710545000, 0.1758650000, 0.4667600000, 1.2244600000", \
+                    "0.0270961000, 0.0335396000, 0.0467980000, 0.0773579000, 0.1758820000, 0.4667860000, 1.2244700000", \
+                    "0.0453618000, 0.0551543000, 0.0755057000, 0.1127650000, 0.1913410000, 0.4669220000, 1.2245500000", \
+                    "0.0790880000, 0.0932654000, 0.1231980000, 0.1797360000, 0.2738880000, 0.4962850000, 1.2246100000", \
+                    "0.1453200000, 0.1651400000, 0.2079220000, 0.2904950000, 0.4324390000, 0.6796220000, 1.2757800000");
                 }
             }
             internal_power () {
@@ -152,24 +152,24 @@ library ("uvmon__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0070129079, 0.0071577179, 0.0073285199, 0.0074451599, 0.0074989798, 0.0075203996, 0.0075293991", \
-                    "0.0068482259, 0.0069649199, 0.0071569799, 0.0073429199, 0.0074503798, 0.0075005996, 0.0075059991", \
-                    "0.0068175179, 0.0068656499, 0.0069861599, 0.0071866799, 0.0073578598, 0.0074555996, 0.0074951991", \
-                    "0.0069897059, 0.0069762959, 0.0069874199, 0.0070795799, 0.0072415798, 0.0073745996, 0.0074501991", \
-                    "0.0076881419, 0.0075821399, 0.0074285999, 0.0072851399, 0.0072491398, 0.0073151996, 0.0073709991", \
-                    "0.0096716159, 0.0094189319, 0.0089958599, 0.0084448798, 0.0079250398, 0.0075905996, 0.0074195990", \
-                    "0.0147587758, 0.0142837198, 0.0133993798, 0.0121265998, 0.0106698597, 0.0092285995, 0.0082367990");
+                    values("0.0070219079, 0.0071672939, 0.0073389599, 0.0074559599, 0.0075099598, 0.0075329996, 0.0075401991", \
+                    "0.0068567579, 0.0069738299, 0.0071666999, 0.0073533599, 0.0074611798, 0.0075113996, 0.0075167991", \
+                    "0.0068257079, 0.0068740559, 0.0069951599, 0.0071963999, 0.0073682998, 0.0074663996, 0.0075059991", \
+                    "0.0069977159, 0.0069844319, 0.0069958799, 0.0070885799, 0.0072514798, 0.0073853996, 0.0074609991", \
+                    "0.0076959539, 0.0075900599, 0.0074368799, 0.0072935999, 0.0072583198, 0.0073259996, 0.0073817991", \
+                    "0.0096791579, 0.0094266179, 0.0090037799, 0.0084529798, 0.0079334998, 0.0075995996, 0.0074303990", \
+                    "0.0147659938, 0.0142910998, 0.0134071198, 0.0121345198, 0.0106781397, 0.0092375995, 0.0082457990");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("-0.0021950751, -0.0020249403, -0.0018168591, -0.0016749453, -0.0016109115, -0.0015839627, -0.0015747298", \
-                    "-0.0025014776, -0.0023282108, -0.0020524676, -0.0018010976, -0.0016658918, -0.0016055638, -0.0015823737", \
-                    "-0.0027147206, -0.0026042018, -0.0023520746, -0.0020201906, -0.0017785887, -0.0016532716, -0.0016023831", \
-                    "-0.0027216841, -0.0026892673, -0.0025636081, -0.0022848601, -0.0019629962, -0.0017401947, -0.0016378460", \
-                    "-0.0022503261, -0.0023425593, -0.0024251061, -0.0023871261, -0.0021637582, -0.0018777263, -0.0017033488", \
-                    "-0.0004542605, -0.0007838345, -0.0012885461, -0.0017593217, -0.0019844112, -0.0019221014, -0.0017590458", \
-                    "0.0045162358, 0.0038838046, 0.0026817478, 0.0010574260, -0.0003061455, -0.0011697466, -0.0014887185");
+                    values("-0.0021982071, -0.0020276223, -0.0018189471, -0.0016766373, -0.0016124379, -0.0015854243, -0.0015761698", \
+                    "-0.0025051676, -0.0023314328, -0.0020550776, -0.0018030776, -0.0016675406, -0.0016070740, -0.0015838317", \
+                    "-0.0027188066, -0.0026080538, -0.0023553326, -0.0020226566, -0.0017805093, -0.0016548934, -0.0016038843", \
+                    "-0.0027261481, -0.0026934613, -0.0025674781, -0.0022880281, -0.0019653902, -0.0017420325, -0.0016394372", \
+                    "-0.0022550781, -0.0023471493, -0.0024294261, -0.0023909601, -0.0021668182, -0.0018799763, -0.0017051344", \
+                    "-0.0004594625, -0.0007888331, -0.0012932477, -0.0017636453, -0.0019881912, -0.0019250354, -0.0017612220", \
+                    "0.0045106018, 0.0038783686, 0.0026766358, 0.0010527190, -0.0003104421, -0.0011734132, -0.0014915283");
                 }
             }
         }
@@ -208,9 +208,9 @@ library ("uvmon__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0098333611;
-            rise_capacitance : 0.0098345000;
-            fall_capacitance : 0.0098322222;
+            capacitance : 0.0098520000;
+            rise_capacitance : 0.0098532222;
+            fall_capacitance : 0.0098507778;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,7 +219,7 @@ library ("uvmon__tt_025C_1v80") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.7200000000;
-            max_transition : 1.2940600000;
+            max_transition : 1.2940900000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -229,46 +229,46 @@ library ("uvmon__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0142434000, 0.0183003000, 0.0287982000, 0.0563786000, 0.1268620000, 0.3219980000, 0.8300940000", \
-                    "0.0194394000, 0.0233385000, 0.0337815000, 0.0614931000, 0.1320950000, 0.3272930000, 0.8354170000", \
-                    "0.0270858000, 0.0334532000, 0.0459227000, 0.0735362000, 0.1442380000, 0.3395340000, 0.8477050000", \
-                    "0.0366326000, 0.0467155000, 0.0665556000, 0.1011090000, 0.1716630000, 0.3669570000, 0.8751700000", \
-                    "0.0484660000, 0.0638351000, 0.0952719000, 0.1509100000, 0.2379830000, 0.4328890000, 0.9409220000", \
-                    "0.0623469000, 0.0844315000, 0.1310320000, 0.2181830000, 0.3577330000, 0.5867190000, 1.0937900000", \
-                    "0.0767549000, 0.1076930000, 0.1740530000, 0.3023950000, 0.5204540000, 0.8829250000, 1.4474500000");
+                    values("0.0142859000, 0.0183433000, 0.0288422000, 0.0564232000, 0.1269080000, 0.3220430000, 0.8301390000", \
+                    "0.0194810000, 0.0233789000, 0.0338245000, 0.0615368000, 0.1321390000, 0.3273380000, 0.8354630000", \
+                    "0.0271567000, 0.0335098000, 0.0459633000, 0.0735792000, 0.1442820000, 0.3395790000, 0.8477500000", \
+                    "0.0367367000, 0.0467989000, 0.0666157000, 0.1011500000, 0.1717060000, 0.3670010000, 0.8752150000", \
+                    "0.0486138000, 0.0639564000, 0.0953619000, 0.1509700000, 0.2380240000, 0.4329320000, 0.9409670000", \
+                    "0.0625515000, 0.0846011000, 0.1311600000, 0.2182720000, 0.3577920000, 0.5867600000, 1.0938300000", \
+                    "0.0770336000, 0.1079300000, 0.1742310000, 0.3025210000, 0.5205390000, 0.8829800000, 1.4474900000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0167926000, 0.0214747000, 0.0334850000, 0.0647761000, 0.1445360000, 0.3652560000, 0.9399310000", \
-                    "0.0209452000, 0.0255712000, 0.0377247000, 0.0693195000, 0.1492890000, 0.3701090000, 0.9448260000", \
-                    "0.0286003000, 0.0350958000, 0.0483764000, 0.0800859000, 0.1603280000, 0.3813310000, 0.9561260000", \
-                    "0.0381571000, 0.0479807000, 0.0681789000, 0.1050850000, 0.1853100000, 0.4064790000, 0.9813940000", \
-                    "0.0504351000, 0.0651003000, 0.0957662000, 0.1525660000, 0.2462460000, 0.4670280000, 1.0418800000", \
-                    "0.0651931000, 0.0865524000, 0.1315190000, 0.2168540000, 0.3600670000, 0.6090000000, 1.1826300000", \
-                    "0.0809704000, 0.1114900000, 0.1763460000, 0.3006840000, 0.5150180000, 0.8897610000, 1.5094900000");
+                    values("0.0168443000, 0.0215260000, 0.0335361000, 0.0648279000, 0.1445880000, 0.3653080000, 0.9399830000", \
+                    "0.0209948000, 0.0256205000, 0.0377750000, 0.0693705000, 0.1493410000, 0.3701610000, 0.9448780000", \
+                    "0.0286701000, 0.0351542000, 0.0484244000, 0.0801356000, 0.1603790000, 0.3813830000, 0.9561780000", \
+                    "0.0382550000, 0.0480658000, 0.0682438000, 0.1051330000, 0.1853600000, 0.4065310000, 0.9814460000", \
+                    "0.0505789000, 0.0652182000, 0.0958565000, 0.1526300000, 0.2462940000, 0.4670780000, 1.0419300000", \
+                    "0.0653953000, 0.0867171000, 0.1316430000, 0.2169420000, 0.3601290000, 0.6090480000, 1.1826900000", \
+                    "0.0812521000, 0.1117230000, 0.1765200000, 0.3008060000, 0.5151050000, 0.8898200000, 1.5095400000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0101121000, 0.0155504000, 0.0304938000, 0.0712178000, 0.1763900000, 0.4681420000, 1.2280500000", \
-                    "0.0118088000, 0.0162244000, 0.0305132000, 0.0712258000, 0.1763910000, 0.4681440000, 1.2280500000", \
-                    "0.0193580000, 0.0236674000, 0.0341212000, 0.0712861000, 0.1764090000, 0.4681450000, 1.2280500000", \
-                    "0.0307585000, 0.0374171000, 0.0507283000, 0.0800853000, 0.1765630000, 0.4681800000, 1.2280600000", \
-                    "0.0505436000, 0.0613024000, 0.0824665000, 0.1193840000, 0.1962130000, 0.4682260000, 1.2281300000", \
-                    "0.0853096000, 0.1010660000, 0.1344510000, 0.1938150000, 0.2863900000, 0.5053660000, 1.2282500000", \
-                    "0.1531100000, 0.1742920000, 0.2218190000, 0.3143140000, 0.4627480000, 0.7046120000, 1.2940600000");
+                    values("0.0101572000, 0.0155912000, 0.0305356000, 0.0712609000, 0.1764330000, 0.4681850000, 1.2280900000", \
+                    "0.0118264000, 0.0162582000, 0.0305554000, 0.0712689000, 0.1764350000, 0.4681870000, 1.2280900000", \
+                    "0.0194090000, 0.0236875000, 0.0341554000, 0.0713262000, 0.1764520000, 0.4681880000, 1.2280900000", \
+                    "0.0308331000, 0.0374561000, 0.0507660000, 0.0801174000, 0.1766050000, 0.4682230000, 1.2281100000", \
+                    "0.0506374000, 0.0613838000, 0.0825197000, 0.1194130000, 0.1962440000, 0.4682680000, 1.2281800000", \
+                    "0.0854467000, 0.1011830000, 0.1345320000, 0.1938640000, 0.2864190000, 0.5054010000, 1.2283000000", \
+                    "0.1532830000, 0.1744540000, 0.2219420000, 0.3143950000, 0.4627960000, 0.7046380000, 1.2940900000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0094883300, 0.0148870000, 0.0297624000, 0.0703497000, 0.1752080000, 0.4661140000, 1.2238200000", \
-                    "0.0101639000, 0.0149813000, 0.0297925000, 0.0703595000, 0.1752120000, 0.4661150000, 1.2238200000", \
-                    "0.0160804000, 0.0204955000, 0.0319424000, 0.0704013000, 0.1752170000, 0.4661220000, 1.2238200000", \
-                    "0.0261366000, 0.0328298000, 0.0462906000, 0.0767953000, 0.1752680000, 0.4661400000, 1.2238300000", \
-                    "0.0439336000, 0.0540763000, 0.0747158000, 0.1122690000, 0.1908150000, 0.4662860000, 1.2239100000", \
-                    "0.0770986000, 0.0916177000, 0.1220300000, 0.1789310000, 0.2733970000, 0.4957180000, 1.2239900000", \
-                    "0.1424240000, 0.1627960000, 0.2061570000, 0.2893370000, 0.4316790000, 0.6791510000, 1.2752200000");
+                    values("0.0095276900, 0.0149272000, 0.0298040000, 0.0703926000, 0.1752510000, 0.4661560000, 1.2238600000", \
+                    "0.0102050000, 0.0150271000, 0.0298351000, 0.0704029000, 0.1752560000, 0.4661580000, 1.2238700000", \
+                    "0.0161103000, 0.0205215000, 0.0319758000, 0.0704463000, 0.1752610000, 0.4661650000, 1.2238700000", \
+                    "0.0261901000, 0.0328770000, 0.0463223000, 0.0768307000, 0.1753090000, 0.4661840000, 1.2238800000", \
+                    "0.0440219000, 0.0541440000, 0.0747659000, 0.1122980000, 0.1908470000, 0.4663290000, 1.2239500000", \
+                    "0.0772266000, 0.0917162000, 0.1221030000, 0.1789800000, 0.2734250000, 0.4957530000, 1.2240300000", \
+                    "0.1425960000, 0.1629420000, 0.2062660000, 0.2894080000, 0.4317250000, 0.6791780000, 1.2752600000");
                 }
             }
             internal_power () {
@@ -276,24 +276,24 @@ library ("uvmon__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0264574798, 0.0270986397, 0.0278422197, 0.0283361396, 0.0285587993, 0.0286505985, 0.0286919964", \
-                    "0.0258373798, 0.0263275197, 0.0271394997, 0.0279183596, 0.0283625993, 0.0285641985, 0.0285839964", \
-                    "0.0257581797, 0.0259563597, 0.0264500997, 0.0272806196, 0.0279863993, 0.0283841985, 0.0285479964", \
-                    "0.0264878997, 0.0264277797, 0.0264670197, 0.0268433995, 0.0275111993, 0.0280583985, 0.0283679964", \
-                    "0.0293396397, 0.0288914396, 0.0282540596, 0.0276688795, 0.0275309992, 0.0278135984, 0.0280439963", \
-                    "0.0373624195, 0.0363038395, 0.0345621595, 0.0323252993, 0.0302327991, 0.0288989983, 0.0282239962", \
-                    "0.0578318392, 0.0558669592, 0.0522444591, 0.0470845790, 0.0412253987, 0.0354473979, 0.0314819959");
+                    values("0.0265546798, 0.0271954797, 0.0279399597, 0.0284349596, 0.0286577993, 0.0287513985, 0.0287819964", \
+                    "0.0259306198, 0.0264216597, 0.0272350797, 0.0280159196, 0.0284615993, 0.0286649985, 0.0286919964", \
+                    "0.0258481797, 0.0260470797, 0.0265427997, 0.0273760196, 0.0280835993, 0.0284831985, 0.0286559964", \
+                    "0.0265750197, 0.0265157997, 0.0265568397, 0.0269357395, 0.0276065993, 0.0281573985, 0.0284579964", \
+                    "0.0294229797, 0.0289765796, 0.0283411796, 0.0277583395, 0.0276227992, 0.0279089984, 0.0281339963", \
+                    "0.0374398195, 0.0363842995, 0.0346463995, 0.0324124193, 0.0303227991, 0.0289907983, 0.0283319962", \
+                    "0.0579011392, 0.0559405792, 0.0523238391, 0.0471688190, 0.0413117987, 0.0355355979, 0.0315719959");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("-0.0085950262, -0.0078659050, -0.0069833243, -0.0063928344, -0.0061305146, -0.0060209733, -0.0059835591", \
-                    "-0.0098248662, -0.0090987870, -0.0079468723, -0.0069073004, -0.0063545506, -0.0061095053, -0.0060156791", \
-                    "-0.0106414602, -0.0101931030, -0.0091593943, -0.0077970824, -0.0068115766, -0.0063027773, -0.0060966851", \
-                    "-0.0106326302, -0.0105115851, -0.0100033503, -0.0088687924, -0.0075591606, -0.0066548833, -0.0062404771", \
-                    "-0.0086806883, -0.0090815171, -0.0094322603, -0.0092817624, -0.0083739447, -0.0072128434, -0.0065060272", \
-                    "-0.0013789148, -0.0027540692, -0.0048401385, -0.0067594246, -0.0076633428, -0.0074015215, -0.0067356013", \
-                    "0.0186502313, 0.0160467425, 0.0111378952, 0.0045495712, -0.0009436739, -0.0044011458, -0.0056647356");
+                    values("-0.0085866382, -0.0078583270, -0.0069759083, -0.0063848424, -0.0061220546, -0.0060122973, -0.0059748111", \
+                    "-0.0098191422, -0.0090928650, -0.0079408783, -0.0069001904, -0.0063465406, -0.0061010093, -0.0060070031", \
+                    "-0.0106406142, -0.0101909790, -0.0091558123, -0.0077916284, -0.0068045386, -0.0062946953, -0.0060881531", \
+                    "-0.0106352042, -0.0105124311, -0.0100028103, -0.0088659664, -0.0075538686, -0.0066476293, -0.0062323051", \
+                    "-0.0086888963, -0.0090869891, -0.0094350683, -0.0092820684, -0.0083712807, -0.0072072094, -0.0064986112", \
+                    "-0.0013963046, -0.0027670652, -0.0048476265, -0.0067628266, -0.0076637928, -0.0073985335, -0.0067297153", \
+                    "0.0186223313, 0.0160241345, 0.0111227572, 0.0045417592, -0.0009471137, -0.0044012718, -0.0056613516");
                 }
             }
         }

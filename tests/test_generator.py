@@ -1,3 +1,4 @@
+import re
 import shutil
 import time
 from pathlib import Path
@@ -240,3 +241,96 @@ def test_track_patch_widens_a_pin_to_a_track(rules):
     crowded.add("li1.drawing", 0, 0, 100, 2000, "B")
     crowded.add("li1.drawing", 600, 0, 700, 2000, "C")
     assert router.track_patch(rules, crowded, "A", [230, 690], [850, 1190]) is None
+
+
+def test_pad_access_grows_a_strip_over_its_pads(rules):
+    drawing = Drawing()
+    drawing.add("li1.drawing", 155, 800, 325, 1325, "A")
+    assert router.pad_access(rules, drawing, "A", [230, 690], [850, 1190], 1380) == []
+    assert drawing.rects[-1] == devices.Rect("li1.drawing", 145, 765, 325, 1325, "A")
+
+
+@pytest.mark.parametrize("top, refused", [(595, []), (600, [(230, 850)])])
+def test_pad_access_keeps_li3_to_another_net(rules, top, refused):
+    drawing = Drawing()
+    drawing.add("li1.drawing", 155, 800, 325, 1325, "A")
+    drawing.add("li1.drawing", 0, 300, 400, top, "VGND")
+    assert router.pad_access(rules, drawing, "A", [230], [850, 1190], 1380) == refused
+    assert min(rect.y0 for rect in drawing.on("li1.drawing", "A")) - top >= rules.nm("li.3")
+
+
+@pytest.mark.parametrize("top, refused", [(595, []), (600, [(230, 850)])])
+def test_pad_access_leaves_no_narrow_gap_in_its_own_net(rules, top, refused):
+    drawing = Drawing()
+    drawing.add("li1.drawing", 155, 800, 325, 1325, "A")
+    drawing.add("li1.drawing", 100, 300, 400, top, "A")
+    assert router.pad_access(rules, drawing, "A", [230], [850], 1380) == refused
+
+
+@pytest.mark.parametrize("track, refused", [(170, []), (165, [(165, 1190)])])
+def test_pad_access_keeps_half_li3_from_the_side(rules, track, refused):
+    drawing = Drawing()
+    drawing.add("li1.drawing", 90, 1000, 260, 1400, "A")
+    assert router.pad_access(rules, drawing, "A", [track], [1190], 1380) == refused
+    assert min(rect.x0 for rect in drawing.on("li1.drawing", "A")) >= rules.nm("li.3") // 2
+
+
+@pytest.mark.parametrize("bar, column, grown", [
+    ((0, 800, 2000, 970), (1465, 600, 1635, 1200), (1465, 600, 1695, 1200)),
+    ((1300, 800, 1800, 970), (1465, 300, 1635, 2025), (1300, 765, 1800, 970)),
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pad_access_takes_the_smaller_growth(rules, bar, column, grown, reverse):
+    drawing = Drawing()
+    for box in (column, bar) if reverse else (bar, column):
+        drawing.add("li1.drawing", *box, "Y")
+    assert router.pad_access(rules, drawing, "Y", [1610], [850], 4140) == []
+    assert drawing.rects[-1] == devices.Rect("li1.drawing", *grown, "Y")
+
+
+def test_maximal_rectangles_and_cover():
+    cross = [(0, 400, 1000, 600), (400, 0, 600, 1000)]
+    assert router.maximal_rectangles(cross) == [(0, 400, 1000, 600), (400, 0, 600, 1000)]
+    step = [(0, 0, 200, 1000), (0, 0, 500, 300)]
+    assert router.maximal_rectangles(step) == [(0, 0, 200, 1000), (0, 0, 500, 300)]
+    assert router.covered((0, 200, 500, 300), step)
+    assert router.covered((100, 0, 200, 1000), step)
+    assert not router.covered((100, 0, 205, 1000), step)
+    assert not router.covered((0, 0, 500, 305), step)
+
+
+# PINS AND LEF
+def lef_pin_boxes(text, pin):
+    """RECTs of one PIN of a LEF macro, in nm."""
+    block = re.search(rf"^  PIN {pin}$(.*?)^  END {pin}$", text, re.M | re.S)
+    assert block, f"no PIN {pin}"
+    return [tuple(round(float(value) * 1000) for value in match)
+            for match in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block[1])]
+
+
+@pytest.mark.parametrize("name", ["uvmon_inv_1", "uvmon_inv_4"])
+def test_every_pad_on_a_pin_track_lies_inside_the_pin(tmp_path, rules, name):
+    # Checked point by point on the grid, apart from the router's own geometry.
+    width = build_into(tmp_path, ROOT / "cells" / name)
+    lef = (tmp_path / "lef" / f"{name}.lef").read_text()
+    half, step = rules.nm("ct.1_a") // 2, rules.grid
+    for pin in ("A", "Y"):
+        boxes = lef_pin_boxes(lef, pin)
+
+        def inside(x, y):
+            return any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in boxes)
+
+        crossings = [(x, y) for x in range(rules.nm("track_offset_x"), width, rules.nm("track_pitch_x"))
+                     for y in range(rules.nm("track_offset_y"), rules.nm("height"), rules.nm("track_pitch_y"))
+                     if inside(x, y)]
+        assert crossings, f"pin {pin} of {name} holds no track crossing"
+        for x, y in crossings:
+            assert all(inside(pad_x, pad_y) for pad_x in range(x - half, x + half + 1, step)
+                       for pad_y in range(y - half, y + half + 1, step)), f"pad at ({x}, {y}) hangs over pin {pin}"
+
+
+def test_lef_has_the_kit_header_and_footer(tmp_path):
+    build_into(tmp_path, ROOT / "cells" / "uvmon_inv_1")
+    lines = (tmp_path / "lef" / "uvmon_inv_1.lef").read_text().splitlines()
+    assert lines[:4] == ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;', '  BUSBITCHARS "[]" ;', "MACRO uvmon_inv_1"]
+    assert lines[-2:] == ["END uvmon_inv_1", "END LIBRARY"]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import devices, frame, placer, router
+from . import antenna, devices, frame, placer, router
 from .devices import Drawing
 from .schematic import read_cdl
 from .tech import LAYERS, Rules
@@ -146,10 +146,14 @@ def draw(rules, schematic, recipe):
     site = rules.nm("site_width")
     width = -(-extent // site) * site
 
+    # FRAME
+    # The rails go in before the pins grow, so that the growth keeps li.3 from the rail li1.
+    frame.add_frame(rules, drawing, width, RAILS)
+
     # PINS
     outputs = [port for port in schematic.ports if port not in RAILS + WELLS + tuple(inputs)]
-    tracks_x = [x for x in range(rules.nm("track_offset_x"), width, rules.nm("track_pitch_x"))
-                if x - rules.nm("li.1") // 2 >= margins["li1.drawing"]
+    all_tracks_x = list(range(rules.nm("track_offset_x"), width, rules.nm("track_pitch_x")))
+    tracks_x = [x for x in all_tracks_x if x - rules.nm("li.1") // 2 >= margins["li1.drawing"]
                 and x + rules.nm("li.1") // 2 <= width - margins["li1.drawing"]]
     tracks_y = list(range(rules.nm("track_offset_y"), height, rules.nm("track_pitch_y")))
     pins = {}
@@ -159,12 +163,12 @@ def draw(rules, schematic, recipe):
             piece = drawing.on("li1.drawing", net)[0]
             point = ((piece.x0 + piece.x1) // 2, (piece.y0 + piece.y1) // 2)
         pins[net] = point
+        router.pad_access(rules, drawing, net, all_tracks_x, tracks_y, width)
     for net, (x, y) in pins.items():
-        for piece in drawing.on("li1.drawing", net):
+        for piece in outermost(drawing.on("li1.drawing", net)):
             drawing.add("li1.pin", piece.x0, piece.y0, piece.x1, piece.y1, net)
         drawing.label("li1.label", net, x, y)
 
-    frame.add_frame(rules, drawing, width, RAILS)
     frame.add_supply_pins(rules, drawing, width, RAILS, WELLS)
     return drawing, width, inputs, outputs
 
@@ -183,20 +187,54 @@ def write_gds(drawing, name, path):
     library.write_gds(str(path), timestamp=GDS_TIMESTAMP)
 
 
+def outermost(rects):
+    """The rectangles that no other one of the list contains; of equal ones, the first."""
+    def contains(outer, inner):
+        return outer.x0 <= inner.x0 and outer.y0 <= inner.y0 and inner.x1 <= outer.x1 and inner.y1 <= outer.y1
+
+    return [rect for index, rect in enumerate(rects)
+            if not any(contains(other, rect) and (not contains(rect, other) or number < index)
+                       for number, other in enumerate(rects) if number != index)]
+
+
 def lef_rect(rect):
     return f"        RECT {rect.x0 / 1000:.3f} {rect.y0 / 1000:.3f} {rect.x1 / 1000:.3f} {rect.y1 / 1000:.3f} ;"
 
 
+def antenna_lines(drawing, inputs, outputs):
+    """ANTENNAGATEAREA and ANTENNADIFFAREA of each signal pin, in um^2 as the kit writes them."""
+    diffusion = antenna.diffusion_areas(drawing)
+    lines = {}
+    for net in inputs + outputs:
+        gate = antenna.gate_area(drawing, net)
+        if net in inputs and not gate:
+            raise BuildError(f"input {net} has no gate area")
+        if net in outputs and not diffusion.get(net):
+            raise BuildError(f"output {net} has no diffusion")
+        lines[net] = []
+        if gate:
+            lines[net].append(f"    ANTENNAGATEAREA {gate / 1e6:.6f} ;")
+        if diffusion.get(net):
+            lines[net].append(f"    ANTENNADIFFAREA {diffusion[net] / 1e6:.6f} ;")
+    return lines
+
+
 def write_lef(rules, drawing, name, width, inputs, outputs, path):
     height = rules.nm("height")
-    lines = [f"MACRO {name}", "  CLASS CORE ;", f"  FOREIGN {name} ;", "  ORIGIN 0.000 0.000 ;",
-             f"  SIZE {width / 1000:.3f} BY {height / 1000:.3f} ;", "  SYMMETRY X Y R90 ;", "  SITE unithd ;"]
+    antennas = antenna_lines(drawing, inputs, outputs)
+
+    # NOWIREEXTENSIONATPIN is left out of the kit's header: it is obsolete since LEF 5.6,
+    # and OpenROAD's parser warns of it in every file that has it.
+    lines = ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;', '  BUSBITCHARS "[]" ;']
+    lines += [f"MACRO {name}", "  CLASS CORE ;", f"  FOREIGN {name} ;", "  ORIGIN 0.000 0.000 ;",
+              f"  SIZE {width / 1000:.3f} BY {height / 1000:.3f} ;", "  SYMMETRY X Y R90 ;", "  SITE unithd ;"]
     pins = [(net, "INPUT", "SIGNAL", "li1.pin", "li1") for net in inputs]
     pins += [(net, "OUTPUT", "SIGNAL", "li1.pin", "li1") for net in outputs]
     pins += [(RAILS[0], "INOUT", "GROUND", "met1.pin", "met1"), (RAILS[1], "INOUT", "POWER", "met1.pin", "met1"),
              (WELLS[0], "INOUT", "GROUND", "pwell.pin", "pwell"), (WELLS[1], "INOUT", "POWER", "nwell.pin", "nwell")]
     for net, direction, use, layer, lef_layer in sorted(pins):
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        lines += antennas.get(net, [])
         if net in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {lef_layer} ;"]
@@ -205,8 +243,8 @@ def write_lef(rules, drawing, name, width, inputs, outputs, path):
     pinned = set(inputs) | set(outputs)
     obstructions = [rect for rect in drawing.on("li1.drawing") if rect.net not in pinned]
     lines += ["  OBS", "      LAYER li1 ;"]
-    lines += [lef_rect(rect) for rect in sorted(obstructions, key=lambda r: (r.y0, r.x0))]
-    lines += ["  END", f"END {name}", ""]
+    lines += [lef_rect(rect) for rect in sorted(outermost(obstructions), key=lambda r: (r.y0, r.x0))]
+    lines += ["  END", f"END {name}", "END LIBRARY", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
 

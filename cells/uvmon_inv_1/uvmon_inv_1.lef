@@ -1,3 +1,6 @@
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
 MACRO uvmon_inv_1
   CLASS CORE ;
   FOREIGN uvmon_inv_1 ;
@@ -8,9 +11,10 @@ MACRO uvmon_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.241500 ;
     PORT
       LAYER li1 ;
-        RECT 0.155 0.800 0.325 1.325 ;
+        RECT 0.145 0.765 0.325 1.325 ;
     END
   END A
   PIN VGND
@@ -50,11 +54,10 @@ MACRO uvmon_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.277900 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.300 0.775 0.630 ;
         RECT 0.605 0.300 0.775 2.025 ;
-        RECT 0.605 1.695 0.775 2.025 ;
     END
   END Y
   OBS
@@ -66,3 +69,4 @@ MACRO uvmon_inv_1
         RECT 0.000 2.635 1.380 2.805 ;
   END
 END uvmon_inv_1
+END LIBRARY

@@ -21,7 +21,7 @@ module uvmon_inv_1 (
 
     specify
         // A to Y at 0.053 ns and 0.0095 pF (typical), 0.12 ns and 0.0095 pF (maximum)
-        (A => Y) = (0.074:0.074:0.122, 0.080:0.080:0.153);
+        (A => Y) = (0.074:0.074:0.122, 0.081:0.081:0.153);
     endspecify
 endmodule
 

@@ -1,3 +1,6 @@
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
 MACRO uvmon_inv_4
   CLASS CORE ;
   FOREIGN uvmon_inv_4 ;
@@ -8,9 +11,10 @@ MACRO uvmon_inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.966000 ;
     PORT
       LAYER li1 ;
-        RECT 0.155 0.800 0.325 1.325 ;
+        RECT 0.145 0.765 0.325 1.325 ;
     END
   END A
   PIN VGND
@@ -50,19 +54,17 @@ MACRO uvmon_inv_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.901600 ;
     PORT
       LAYER li1 ;
         RECT 0.605 0.300 0.775 0.630 ;
-        RECT 1.465 0.300 1.635 0.630 ;
+        RECT 1.465 0.300 1.695 2.025 ;
         RECT 0.605 0.630 0.775 0.800 ;
-        RECT 1.465 0.630 1.635 0.800 ;
-        RECT 0.605 0.800 3.355 0.970 ;
+        RECT 0.605 0.765 3.355 0.970 ;
         RECT 0.605 0.970 0.775 1.695 ;
-        RECT 1.465 0.970 1.635 1.695 ;
         RECT 2.325 0.970 2.495 1.695 ;
         RECT 3.185 0.970 3.355 1.695 ;
         RECT 0.605 1.695 0.775 2.025 ;
-        RECT 1.465 1.695 1.635 2.025 ;
         RECT 2.325 1.695 2.495 2.025 ;
         RECT 3.185 1.695 3.355 2.025 ;
     END
@@ -81,3 +83,4 @@ MACRO uvmon_inv_4
         RECT 0.000 2.635 4.140 2.805 ;
   END
 END uvmon_inv_4
+END LIBRARY

@@ -28,32 +28,46 @@ What is not built or not met yet is listed, with its reason, in `signoff/pending
 | `make extract` | `signoff extract`, which writes the netlists in `build/extracted` |
 | `make liberty` | characterisation of the extracted netlists into `build/lib`, one library a corner (`JOBS=N` sets the workers) |
 | `make verilog` | Verilog models with specify delays from that Liberty, into `build/verilog` |
+| `make comparison` | simulation of our inverters beside the kit's, into `build/comparison` and `doc/comparison.rst` |
+| `make datasheets` | one-page datasheets with SVG plots, into `build/datasheet` |
+| `make block` | the block in `block/` placed and routed by OpenROAD-flow-scripts in `build/block`, and `block/report.md` |
 
-`make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, which sign-off
-compares with every rebuild. `make sizing` reruns the inverter sizing sweep that writes
-`doc/sizing.rst`.
+`make comparison` simulates our inverters beside the kit's sky130_fd_sc_hd__inv_1 and
+sky130_fd_sc_hd__inv_4 at both corners, writes `build/comparison/comparison.json` and rewrites the
+note `doc/comparison.rst`. `make test` runs it and the block first, because its tests read their
+results. The datasheet of each cell, `cells/NAME/NAME.md` with its SVG plots, is written from the
+Liberty, the LEF, its own DC sweep and that comparison.
+
+`make views` copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones, which
+sign-off compares with every rebuild. `make sizing` reruns the inverter sizing sweep that writes
+`doc/sizing.rst`. `make access` counts the access points that OpenROAD's pin access finds on each signal pin of our
+cells and of the kit's inv_1 (design notes, section LEF).
 
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff`, which judges everything that is built:
-DRC in the kit's KLayout deck and Magic, abutment, LVS, extraction, LEF, the specification rows and
-more. It is run as `signoff run signoff/uvmon.toml`. Only a last line of SIGNOFF PASS is signed off;
+DRC in the kit's KLayout deck and Magic, abutment, LVS, extraction, LEF, the routed block, the
+specification rows and more. It is run as `signoff run signoff/uvmon.toml`. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Tools
 
-From the machine: magic, netgen, klayout, ngspice, OpenSTA (`sta`) and `signoff`, with the sky130A
-kit under `$PDK_ROOT`. `.ci/run` installs Icarus Verilog from Debian's packages where it is missing. Python packages (gdstk, pytest) come from PyPI through
+From the machine: magic, netgen, klayout, ngspice, OpenSTA (`sta`), OpenROAD (`openroad`), Yosys
+and `signoff`, with the sky130A kit under `$PDK_ROOT` and OpenROAD-flow-scripts with its sky130hd
+platform under `$FLOW_HOME`. `.ci/run` installs Icarus Verilog from Debian's packages where it is
+missing. Python packages (gdstk, pytest) come from PyPI through
 `requirements.txt` and are installed into `build/venv` by the Makefile.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `cells/NAME/` | schematic (`NAME.cdl`), recipe (`NAME.py`, with the cell's function), generated Verilog model and LEF |
+| `cells/NAME/` | schematic (`NAME.cdl`), recipe (`NAME.py`, with the cell's function), generated Verilog model, LEF and datasheet (`NAME.md` with its plots) |
+| `block/` | the routed block: RTL, SDC, the flow's `config.mk`, its hooks and the generated `report.md` |
 | `lib/` | generated Liberty, one library a corner (`uvmon__tt_025C_1v80.lib`, `uvmon__ss_100C_1v60.lib`) |
-| `uvmon/` | generator (rule table and layer map, devices, placer, router, row frame, cell builder), characteriser with its index grids, Liberty and Verilog writers |
+| `uvmon/` | generator (rule table and layer map, devices, placer, router, row frame, antenna areas, cell builder), characteriser with its index grids, Liberty and Verilog writers, comparison with the kit's cells, datasheet writer with its SVG plots, the block's model and report |
+| `scripts/` | build-step timer, the block's flow run, and the OpenROAD pin access count (`pin_access.py`) |
 | `benches/` | ngspice decks that sign-off runs on the extracted netlists |
 | `signoff/` | sign-off configuration, the locked limits file, the pending list |
-| `doc/` | design notes, sizing results and the design review |
+| `doc/` | design notes, sizing results, the comparison with the kit's inverters and the design review |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
