@@ -87,9 +87,9 @@ def test_canned_log_as_recorded_writes_liberty(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (measure_failed, r"measure dbya_0_0 failed in ngspice: delay from input to output"),
-    (measure_missing, r"measure dbya_0_0 is missing from the ngspice output"),
-    (number_garbled, r"measure dbya_0_0 printed '1\.2\.3E-11', not a number"),
+    (measure_failed, r"measure dbya_0_0 \(delay from input to output.*\) failed in ngspice"),
+    (measure_missing, r"measure dbya_0_0 \(.*\) is missing from the ngspice output"),
+    (number_garbled, r"measure dbya_0_0 \(.*\) printed .1\.2\.3E-11., not a number"),
 ], ids=["failed", "missing", "garbled"])
 def test_bad_result_raises_and_writes_no_liberty(tmp_path, monkeypatch, edit, message):
     log = edit(CANNED_LOG.read_text())
@@ -108,7 +108,7 @@ def test_output_that_never_crosses_names_the_measure(tmp_path):
     log = (tmp_path / "run.log").read_text()
     with pytest.raises(CharacterisationError, match="did not cross a threshold") as error:
         read_measures(log, expected_measures(cell, transients))
-    name = re.search(r"measure (\w+) failed in ngspice", str(error.value))
+    name = re.search(r"measure (\w+) \(.*\) failed in ngspice", str(error.value))
     assert name and name.group(1)[0] in "dt"
     assert re.search(rf"^ meas tran {name.group(1)} .* failed!$", log, re.M)
 

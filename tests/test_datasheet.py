@@ -332,7 +332,7 @@ def test_missing_liberty_fails_clearly(tmp_path):
 @pytest.mark.parametrize(
     "size, message",
     [("1.380 BY 2.720", None), ("1.400 BY 2.720", "not whole"), ("1.380 BY 2.700", "not whole"),
-     ("0.000 BY 2.720", "not whole"), ("1.38x BY 2.72", "no readable SIZE")],
+     ("0.000 BY 2.720", "SIZE of 0 by 2.72"), ("1.38x BY 2.72", "no readable SIZE")],
 )
 def test_size_from_the_lef(tmp_path, size, message):
     lef = tmp_path / "cell.lef"

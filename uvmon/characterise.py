@@ -1,7 +1,6 @@
 """Characterisation of the library's cells on their extracted netlists, written as Liberty."""
 
 import argparse
-import math
 import os
 import re
 import runpy
@@ -13,7 +12,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from uvmon.corners import ROOT, CornerError, corner_named, read_corners
+from uvmon.lef import LefError, macro_size
 from uvmon.liberty import Function, LibertyError, Table, arcs, write_library
+from uvmon import models
 from uvmon.models import ModelError, SimulationError, model_lines, run_ngspice
 from uvmon.tech import read_toml
 
@@ -106,18 +107,11 @@ def read_ports(netlist, name):
 
 
 def read_area(lef, name):
-    lef = Path(lef)
-    if not lef.is_file():
-        raise CharacterisationError(f"LEF {lef} not found")
-    text = lef.read_text()
-    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
-    if not macro:
-        raise CharacterisationError(f"cell {name} is missing from the LEF {lef}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
     try:
-        return float(size.group(1)) * float(size.group(2))
-    except (AttributeError, ValueError):
-        raise CharacterisationError(f"cell {name} in {lef} has no readable SIZE") from None
+        width, height = macro_size(lef, name)
+    except LefError as error:
+        raise CharacterisationError(str(error)) from None
+    return width * height
 
 
 def read_functions(recipe_file):
@@ -279,40 +273,11 @@ def deck(cell, grid, corner, transients):
 
 # RESULTS
 
-MEASURE_LINE = re.compile(r"^m (\S+) = (.*)$")
-FAILED = re.compile(r"^\s*meas\s+\S+\s+(\S+)\s.*failed!\s*$", re.IGNORECASE)
-
-
 def read_measures(log, expected):
-    """Values of the expected measures from an ngspice log; any failure is an error."""
-    found, failed = {}, []
-    for line in log.splitlines():
-        failure = FAILED.match(line)
-        if failure:
-            failed.append(failure.group(1))
-            continue
-        match = MEASURE_LINE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.group(1), match.group(2).strip()
-        if name in found:
-            raise CharacterisationError(f"measure {name} was printed twice")
-        if not text:
-            failed.append(name)
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise CharacterisationError(f"measure {name} printed {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise CharacterisationError(f"measure {name} printed {text!r}, not a finite number")
-        found[name] = value
-    for name in expected:
-        if name in failed:
-            raise CharacterisationError(f"measure {name} failed in ngspice: {describe(name)}")
-        if name not in found:
-            raise CharacterisationError(f"measure {name} is missing from the ngspice output: {describe(name)}")
-    return {name: found[name] for name in expected}
+    try:
+        return models.read_measures(log, expected, describe)
+    except models.MeasureError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 DESCRIPTIONS = {"d": "delay from input to output at 50%", "t": "output transition from 20% to 80%",

@@ -14,7 +14,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from uvmon.corners import ROOT, CornerError, corner_named, read_corners
+from uvmon.lef import LefError, macro_size
 from uvmon.liberty import LibertyError, read_library
+from uvmon import models
+from uvmon.schematic import subcircuit_body
+from uvmon.sizing import rst_table
 from uvmon.models import LIBRARY, ModelError, SimulationError, model_lines, run_ngspice
 from uvmon.tech import read_toml
 
@@ -346,40 +350,11 @@ def deck(netlists, corner, bench):
 
 # RESULTS
 
-MEASURE_LINE = re.compile(r"^m (\S+) = (.*)$")
-FAILED = re.compile(r"^\s*meas\s+\S+\s+(\S+)\s.*failed!\s*$", re.IGNORECASE)
-
-
 def read_measures(log, expected):
-    """Values of the expected measures in an ngspice log; a failed, missing or garbled one is an error."""
-    found, failed = {}, []
-    for line in log.splitlines():
-        failure = FAILED.match(line)
-        if failure:
-            failed.append(failure.group(1))
-            continue
-        match = MEASURE_LINE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.group(1), match.group(2).strip()
-        if name in found:
-            raise ComparisonError(f"measure {name} ({describe(name)}) was printed twice")
-        if not text:
-            failed.append(name)
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise ComparisonError(f"measure {name} ({describe(name)}) printed {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise ComparisonError(f"measure {name} ({describe(name)}) printed {text!r}, not a finite number")
-        found[name] = value
-    for name in expected:
-        if name in failed:
-            raise ComparisonError(f"measure {name} ({describe(name)}) failed in ngspice")
-        if name not in found:
-            raise ComparisonError(f"measure {name} ({describe(name)}) is missing from the ngspice output")
-    return {name: found[name] for name in expected}
+    try:
+        return models.read_measures(log, expected, describe)
+    except models.MeasureError as error:
+        raise ComparisonError(str(error)) from None
 
 
 def expected_measures(names):
@@ -447,21 +422,10 @@ def simulate(netlists, corner, bench, folder):
 
 def read_size(lef, name):
     """Width and height of a macro in a LEF, in um."""
-    lef = Path(lef)
-    if not lef.is_file():
-        raise ComparisonError(f"LEF {lef} not found")
-    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", lef.read_text(),
-                      re.MULTILINE | re.DOTALL)
-    if not macro:
-        raise ComparisonError(f"cell {name} is missing from the LEF {lef}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
     try:
-        width, height = float(size.group(1)), float(size.group(2))
-    except (AttributeError, ValueError):
-        raise ComparisonError(f"cell {name} in {lef} has no readable SIZE") from None
-    if not (width > 0 and height > 0):
-        raise ComparisonError(f"cell {name} in {lef} has a SIZE of {width:g} by {height:g}")
-    return width, height
+        return macro_size(lef, name)
+    except LefError as error:
+        raise ComparisonError(str(error)) from None
 
 
 def sites(width, site_width, name):
@@ -644,32 +608,19 @@ def gate_area(cdl, name, pin="A"):
     cdl = Path(cdl)
     if not cdl.is_file():
         raise ComparisonError(f"schematic {cdl} not found")
-    joined = []
-    for line in cdl.read_text().splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            joined.append(stripped)
-    inside = found = False
+    body = subcircuit_body(cdl.read_text(), name)
+    if body is None:
+        raise ComparisonError(f"schematic {cdl} has no subcircuit {name}")
     area = 0.0
-    for line in joined:
+    for line in body:
         words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("m") and len(words) > 5 and words[2] == pin:
+        if words[0].lower().startswith("m") and len(words) > 5 and words[2] == pin:
             parameters = dict(re.findall(r"(\w+)=(\S+)", line.lower()))
             try:
                 area += (float(parameters["w"]) * float(parameters["l"]) * float(parameters.get("m", 1))
                          * float(parameters.get("mult", 1)))
             except (KeyError, ValueError):
                 raise ComparisonError(f"{cdl}: device {words[0]} of {name} has no numeric w and l") from None
-    if not found:
-        raise ComparisonError(f"schematic {cdl} has no subcircuit {name}")
     if area <= 0:
         raise ComparisonError(f"schematic {cdl}: {name} has no gate on {pin}")
     return area * 1e-12
@@ -688,19 +639,19 @@ def oxide_capacitance(process):
     return EPSILON_OX / (nominal + per_corner)  # corner_factor is 1 in every section of the model library
 
 
+def netlist_body(netlist):
+    body = subcircuit_body(netlist.path.read_text(), netlist.name)
+    if body is None:
+        raise ComparisonError(f"{netlist.path} has no subcircuit {netlist.name}")
+    return body
+
+
 def output_wiring(netlist):
     """Extracted capacitance on Y in F, with a capacitor to A counted twice because A swings the other way."""
-    total, inside = 0.0, False
-    for line in netlist.path.read_text().splitlines():
+    total = 0.0
+    for line in netlist_body(netlist):
         words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == netlist.name
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("c") and "Y" in words[1:3]:
+        if words[0].lower().startswith("c") and "Y" in words[1:3]:
             try:
                 value = float(words[3])
             except (IndexError, ValueError):
@@ -832,12 +783,7 @@ BAND_NOTES = {
 
 
 def _table(header, rows):
-    columns = list(zip(header, *rows))
-    widths = [max(len(cell) for cell in column) for column in columns]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
+    return rst_table(header, rows) + [""]
 
 
 def _paragraph(text):
@@ -860,17 +806,10 @@ def _ratio(value):
 
 def devices(netlist):
     """Total width (um) of the transistors on A by model, from an extracted netlist."""
-    widths, inside = {}, False
-    for line in netlist.path.read_text().splitlines():
+    widths = {}
+    for line in netlist_body(netlist):
         words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == netlist.name
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and len(words) > 5 and words[2] == "A":
+        if words[0].lower().startswith("x") and len(words) > 5 and words[2] == "A":
             width = dict(re.findall(r"(\w+)=(\S+)", line)).get("w")
             try:
                 widths[words[5]] = widths.get(words[5], 0.0) + float(width)

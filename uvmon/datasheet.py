@@ -12,6 +12,8 @@ from pathlib import Path
 
 from uvmon.characterise import SUPPLY_PORTS, CharacterisationError, library_name, load_cell
 from uvmon.corners import ROOT, CornerError, read_corners
+from uvmon.lef import LefError, macro_size
+from uvmon.schematic import subcircuit_body
 from uvmon.liberty import LibertyError, read_library
 from uvmon.models import ModelError, SimulationError, model_lines, run_ngspice
 from uvmon.sizing import SizingError, read_sweep
@@ -175,17 +177,10 @@ def description(schematic, name):
 
 def read_size(lef, name):
     """Width in sites, width and height in um, from the cell's SIZE in a LEF."""
-    lef = Path(lef)
-    if not lef.is_file():
-        raise DatasheetError(f"LEF {lef} not found")
-    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", lef.read_text(), re.M | re.S)
-    if not macro:
-        raise DatasheetError(f"cell {name} is missing from the LEF {lef}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
     try:
-        width, height = float(size.group(1)), float(size.group(2))
-    except (AttributeError, ValueError):
-        raise DatasheetError(f"cell {name} in {lef} has no readable SIZE") from None
+        width, height = macro_size(lef, name)
+    except LefError as error:
+        raise DatasheetError(str(error)) from None
     sites = round(width / SITE_WIDTH)
     if sites < 1 or abs(sites * SITE_WIDTH - width) > 1e-6 or abs(height - ROW_HEIGHT) > 1e-6:
         raise DatasheetError(f"cell {name} in {lef} is {width:g} by {height:g} um, "
@@ -198,21 +193,11 @@ def pfet_models(netlist, name):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise DatasheetError(f"netlist {netlist} not found")
-    models, inside, found = set(), False, False
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] in "xm" and len(words) > 5 and "pfet" in words[5]:
-            models.add(words[5])
-    if not found:
+    body = subcircuit_body(netlist.read_text(), name)
+    if body is None:
         raise DatasheetError(f"netlist {netlist} has no subcircuit {name}")
+    models = {words[5] for words in map(str.split, body)
+              if words[0][0].lower() in "xm" and len(words) > 5 and "pfet" in words[5]}
     if not models:
         raise DatasheetError(f"subcircuit {name} in {netlist} has no pfet")
     return sorted(models)

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -17,6 +18,10 @@ class ModelError(Exception):
 
 class SimulationError(Exception):
     """ngspice did not run, exited non-zero or printed an error."""
+
+
+class MeasureError(Exception):
+    """A measure that a deck echoes failed, is missing or is not a number."""
 
 
 def model_lines(corner):
@@ -80,3 +85,42 @@ def run_ngspice(deck, folder, tolerate=None):
         found = "; ".join(errors[:8]) or "no message"
         raise SimulationError(f"ngspice exited {result.returncode} in {folder}: {found}")
     return result.stdout
+
+
+# MEASURES
+# Decks echo each result as "m NAME = VALUE"; ngspice prints a failed measure as "meas ... failed!".
+
+MEASURE_LINE = re.compile(r"^m (\S+) = (.*)$")
+FAILED_MEASURE = re.compile(r"^\s*meas\s+\S+\s+(\S+)\s.*failed!\s*$", re.IGNORECASE)
+
+
+def read_measures(log, expected, describe):
+    """Values of the expected measures in an ngspice log; a failed, missing or garbled one is an error."""
+    found, failed = {}, []
+    for line in log.splitlines():
+        failure = FAILED_MEASURE.match(line)
+        if failure:
+            failed.append(failure.group(1))
+            continue
+        match = MEASURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.group(1), match.group(2).strip()
+        if name in found:
+            raise MeasureError(f"measure {name} ({describe(name)}) was printed twice")
+        if not text:
+            failed.append(name)
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"measure {name} ({describe(name)}) printed {text!r}, not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"measure {name} ({describe(name)}) printed {text!r}, not a finite number")
+        found[name] = value
+    for name in expected:
+        if name in failed:
+            raise MeasureError(f"measure {name} ({describe(name)}) failed in ngspice")
+        if name not in found:
+            raise MeasureError(f"measure {name} ({describe(name)}) is missing from the ngspice output")
+    return {name: found[name] for name in expected}

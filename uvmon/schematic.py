@@ -45,6 +45,22 @@ def _lines(text):
     return joined
 
 
+def subcircuit_body(text, name):
+    """The device lines of one subcircuit of a netlist, continuations joined; None when it is absent."""
+    body, inside, found = [], False, False
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            body.append(line)
+    return body if found else None
+
+
 def read_cdl(path, cell):
     path = Path(path)
     if not path.is_file():

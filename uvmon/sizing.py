@@ -232,7 +232,8 @@ def measure(corner, widths_nm, rules, folder):
 
 # REPORT
 
-def _table(header, rows):
+def rst_table(header, rows):
+    """A simple reStructuredText table, its columns as wide as their widest cell."""
     columns = list(zip(header, *rows))
     widths = [max(len(cell) for cell in column) for column in columns]
     rule = "  ".join("=" * width for width in widths)
@@ -287,7 +288,7 @@ def document(sizing, corners, rules):
         "",
         f"The table below was written by ``{COMMAND}``.",
         "",
-        *_table(
+        *rst_table(
             ["Finger (um)", "Width", "Corner", "VDD (V)", "Temp (C)", "V_M (V)", "V_M - VDD/2 (% of VDD)"],
             report_rows(sizing, corners),
         ),
