@@ -106,3 +106,14 @@ def read_cdl(path, cell):
     if not transistors:
         raise SchematicError(f"{path}: subcircuit {cell} has no devices")
     return Schematic(cell, ports, transistors)
+
+
+def simulation_netlist(path, cell):
+    """The schematic as an ngspice subcircuit, each device an instance of the kit's model."""
+    schematic = read_cdl(path, cell)
+    lines = [f".subckt {cell} {' '.join(schematic.ports)}"]
+    for device in schematic.transistors:
+        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
+                     f"sky130_fd_pr__{device.model} w={device.width:g} l={device.length:g}")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
