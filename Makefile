@@ -1,7 +1,8 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := $(sort $(dir $(wildcard cells/*/*.cdl)))
+# Cells with a layout recipe; a cell whose schematic is still being designed has none yet
+CELLS := $(sort $(dir $(wildcard cells/*/*.py)))
 CELL_NAMES := $(notdir $(patsubst %/,%,$(CELLS)))
 CONFIG := signoff/uvmon.toml
 TIMED = @scripts/timed
