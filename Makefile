@@ -7,7 +7,7 @@ CELL_NAMES := $(notdir $(patsubst %/,%,$(CELLS)))
 CONFIG := signoff/uvmon.toml
 TIMED = @scripts/timed
 
-.PHONY: all venv layout extract liberty verilog comparison views access datasheets sizing block test signoff check clean
+.PHONY: all venv layout extract liberty verilog comparison views access datasheets sizing razor-timing block test signoff check clean
 
 # Workers of the characteriser (default: the number of cores)
 JOBS ?=
@@ -66,7 +66,18 @@ block: liberty
 sizing: venv
 	$(TIMED) sizing $(PY) -m uvmon.sizing
 
-test: verilog comparison block
+# RAZOR FLOP TIMING
+# Our Razor flop from its schematic beside the kit's dfxtp_1 from its layout; not part of check,
+# although the tests simulate the extracted dfxtp_1
+KIT_FLOP := build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+
+$(KIT_FLOP):
+	signoff extract $(CONFIG) sky130_fd_sc_hd__dfxtp_1
+
+razor-timing: venv $(KIT_FLOP)
+	$(TIMED) razor-timing $(PY) -m uvmon.flop_timing
+
+test: verilog comparison block $(KIT_FLOP)
 	$(TIMED) tests $(PY) -m pytest -q tests
 
 signoff: verilog datasheets block
@@ -75,4 +86,4 @@ signoff: verilog datasheets block
 check: test signoff
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/sizing build/datasheet build/comparison build/block build/tests
+	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/sizing build/datasheet build/comparison build/flop_timing build/block build/tests

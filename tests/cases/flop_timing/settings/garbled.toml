@@ -1,0 +1,3 @@
+ours = "uvmon_razordff_1"
+[bench
+slew_ps = 50

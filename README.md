@@ -40,7 +40,10 @@ Liberty, the LEF, its own DC sweep and that comparison.
 
 `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones, which
 sign-off compares with every rebuild. `make sizing` reruns the inverter sizing sweep that writes
-`doc/sizing.rst`. `make access` counts the access points that OpenROAD's pin access finds on each signal pin of our
+`doc/sizing.rst`. `make razor-timing` times the Razor flop's schematic beside the kit's extracted
+sky130_fd_sc_hd__dfxtp_1 at both corners, writes `build/flop_timing/flop_timing.json` and rewrites
+`doc/razor_timing.rst`; it is not part of `make check`, but `make test` extracts dfxtp_1 for the
+tests that simulate it. `make access` counts the access points that OpenROAD's pin access finds on each signal pin of our
 cells and of the kit's inv_1 (design notes, section LEF).
 
 ## Sign-off
@@ -65,9 +68,9 @@ missing. Python packages (gdstk, pytest) come from PyPI through
 | `cells/NAME/` | schematic (`NAME.cdl`), recipe (`NAME.py`, with the cell's function), generated Verilog model, LEF and datasheet (`NAME.md` with its plots) |
 | `block/` | the routed block: RTL, SDC, the flow's `config.mk`, its hooks and the generated `report.md` |
 | `lib/` | generated Liberty, one library a corner (`uvmon__tt_025C_1v80.lib`, `uvmon__ss_100C_1v60.lib`) |
-| `uvmon/` | generator (rule table and layer map, devices, placer, router, row frame, antenna areas, cell builder), characteriser with its index grids, Liberty and Verilog writers, comparison with the kit's cells, datasheet writer with its SVG plots, the block's model and report |
+| `uvmon/` | generator (rule table and layer map, devices, placer, router, row frame, antenna areas, cell builder), characteriser with its index grids, Liberty and Verilog writers, comparison with the kit's cells, flop timing bench, datasheet writer with its SVG plots, the block's model and report |
 | `scripts/` | build-step timer, the block's flow run, and the OpenROAD pin access count (`pin_access.py`) |
 | `benches/` | ngspice decks that sign-off runs on the extracted netlists |
 | `signoff/` | sign-off configuration, the locked limits file, the pending list |
-| `doc/` | design notes, sizing results, the comparison with the kit's inverters and the design review |
+| `doc/` | design notes, sizing results, the comparison with the kit's inverters, the Razor flop's timing and the design review |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
