@@ -109,20 +109,142 @@ Each corner is one ngspice process on one thread, which loops over 326 transient
 
 A run counts as follows, with both data edges added in every row:
 
-===================  ==========================  ==================================================
-Figure               Arrivals                    Counted when
-===================  ==========================  ==================================================
-false_alarms         -1000 to -300 ps, 50% clock  Q wrong at R + 3.9 ns, or the largest v(ERR) over
-                                                 R - 1 ns to R + 4 ns above VDD/2
-missed               50 to 1500 ps               v(ERR) at R + 3 ns below VDD/2
-silent_errors        -1000 to 1500 ps            Q wrong at R + 3.9 ns and v(ERR) at R + 3 ns below
-                                                 VDD/2
-narrow_false_alarms  -1000 to -300 ps, 600 ps    as false_alarms
-                     high phase
-===================  ==========================  ==================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Figure
+     - Arrivals
+     - Counted when
+   * - false_alarms
+     - -1000 to -300 ps, 50% clock
+     - Q is wrong at R + 3.9 ns, or the largest v(ERR) from R - 1 ns to R + 4 ns is above
+       VDD/2
+   * - missed
+     - 50 to 1500 ps
+     - v(ERR) at R + 3 ns is below VDD/2
+   * - silent_errors
+     - -1000 to 1500 ps
+     - Q is wrong at R + 3.9 ns and v(ERR) at R + 3 ns is below VDD/2
+   * - narrow_false_alarms
+     - -1000 to -300 ps, 600 ps high phase
+     - as false_alarms
 
 The largest v(ERR) is taken over every time point of the simulation, not at sample instants,
 so a short pulse of ERR in the cycle counts. The script stops with a message, and prints no
 figure, when a measure is missing, failed or garbled, when a row's arrival is absent at either
 edge, when the sweep steps more than 20 ps, or when D crossed VDD/2 more than 1 ps from the
 arrival asked for.
+
+Results on the schematic
+------------------------
+
+``signoff run signoff/uvmon.toml`` holds each razor row on the schematic until the layout
+exists, in the items razor_false_alarms/schematic and so on. In the run on the schematic of
+commit c5e0590 (the sizing below) every row was 0 at both corners, on both data edges:
+
+====================  ============  ============
+Figure                tt_025C_1v80  ss_100C_1v60
+====================  ============  ============
+false_alarms          0             0
+missed                0             0
+silent_errors         0             0
+narrow_false_alarms   0             0
+====================  ============  ============
+
+In that run Q took D up to an arrival of -40 ps, and ERR was raised from -20 ps on, at both
+corners and both edges. Over the arrivals up to -300 ps, with either clock, the largest v(ERR)
+was 0.61 mV at tt and 0.54 mV at ss. The two corners ran in parallel on two cores, 326
+transients each, in 359 s at tt and 330 s at ss.
+
+Between the flop's setup point and the start of the window there is a narrow band where the
+flop still takes the new value but late. In a probe at tt with arrivals 31 to 24 ps before R,
+CLK-to-Q grew from about 207 ps to 277 ps or more while ERR stayed low, because Q and the
+shadow agreed. Q is right there, so no row counts it, but a block must still meet setup at the
+flop's own setup point.
+
+The planted fault ``tests/faults/shadow_same_clock.patch`` makes the shadow latch transparent
+while CLK is low. signoff's faults check applies it to a copy and requires
+razor_false_alarms/schematic to fail: the same run counted 72 false alarms at tt and 67 at ss.
+At -500 ps the faulty flop gives Q right and v(ERR) low at both sample instants, so only the
+largest v(ERR) over the cycle finds it, which is why that row uses it.
+
+Hand trace
+----------
+
+For one arrival before the window (-500 ps) and one inside it (+500 ps), both with rising D,
+the latch states follow from the clock phases alone (1 is above VDD/2):
+
+============  ===========  ===  ===  ===  ===  ===
+Arrival (ps)  Time         D    Q    hb   x    ERR
+============  ===========  ===  ===  ===  ===  ===
+-500          R - 1.0 ns   0    0    0    0    0
+-500          R - 0.1 ns   1    0    0    0    0
+-500          R + 1.0 ns   1    1    1    0    0
+-500          R + 3.0 ns   1    1    1    0    0
++500          R - 0.1 ns   0    0    0    0    0
++500          R + 0.2 ns   0    0    0    0    0
++500          R + 1.0 ns   1    0    1    1    0
++500          R + 3.0 ns   1    0    1    1    1
+============  ===========  ===  ===  ===  ===  ===
+
+At +500 ps the master has closed, so Q keeps 0, while the open shadow takes the 1 and the
+comparison goes high at once. ERR follows only after the falling edge, when the error latch
+opens. ``tests/test_razor_window.py`` simulates both runs at tt and compares Q, ERR and the
+nodes s, hb, x and e with this table (``tests/cases/razor_window/hand_trace.csv``), so a
+swapped clock phase or data sense fails it.
+
+Sizing
+------
+
+The flop was sized for the shortest setup plus CLK-to-Q into 10 fF at tt, on the worse data
+edge. The steps were taken with exploratory ngspice runs at tt, with the setup point found on a
+10 ps grid of arrivals; the runs themselves are not kept.
+
+================================================================  ==========
+Step                                                              Worse (ps)
+================================================================  ==========
+every device one finger, Q driver 2 x 0.42 and 4 x 0.595          324
+clock inverters, mb inverter, slave gate and sb inverter doubled  275
+master gate and dn inverter doubled                               243
+third nfet finger in the Q driver                                 233
+================================================================  ==========
+
+Doubling the sb inverter alone made Q slower, because the slave gate then had to charge a
+larger node from a weak mb, so mb and the slave gate grew with it. A wider sb inverter than
+two fingers gave no further gain.
+
+Timing
+------
+
+The Razor flop timing note (``doc/razor_timing.rst``, written by ``make razor-timing``) times
+the schematic beside the kit's sky130_fd_sc_hd__dfxtp_1, extracted from its layout, on one
+bench with 50 ps CLK and D ramps and 10 fF loads. The worse data edge of each figure, in ps:
+
+=============================  ========  ============  ========  ============
+Figure                         Ours, tt  dfxtp_1, tt   Ours, ss  dfxtp_1, ss
+=============================  ========  ============  ========  ============
+CLK-to-Q, ample setup          192.5     360.7         291.3     576.1
+Setup                          32.0      115.0         50.6      212.7
+Setup plus CLK-to-Q            242.4     491.8         364.4     834.7
+Hold against the rising edge   -14.7     -36.1         -14.7     -75.2
+Hold against the falling edge  18.6                    12.7
+Shadow setup against F         41.4                    63.9
+CLK fall to ERR rising         282.8                   411.4
+=============================  ========  ============  ========  ============
+
+Setup plus CLK-to-Q is 0.493 of dfxtp_1's at tt and 0.437 at ss, against a target of at
+most 0.9 at tt. Most of the gain comes from the standard-threshold pfets and the doubled
+clock and slave path. The hold against the falling edge is positive for rising D: D must
+not rise for the next cycle until 18.6 ps after the falling edge at tt, which the block's
+hold padding must provide. The detection window is the high phase less the shadow setup,
+1.96 ns of the 2 ns high phase at tt.
+
+Width
+-----
+
+The 36 nfet and 37 pfet fingers pair into about 37 gate columns, one unithd site each, and we
+expect about a dozen diffusion breaks between unrelated nets. The estimate is 45 to 50 sites
+(21 to 23 um, 56 to 63 um²), against 16 sites (20.02 um²) for sky130_fd_sc_hd__dfxtp_1 and
+about 43.8 um² for a Razor flop built from kit cells. The layout will settle it. The doubled
+devices of the sizing cost about a dozen fingers.
