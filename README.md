@@ -73,4 +73,4 @@ missing. Python packages (gdstk, pytest) come from PyPI through
 | `benches/` | ngspice decks that sign-off runs on the extracted netlists (on the schematic for a cell with no layout yet), and the window bench's counting script |
 | `signoff/` | sign-off configuration, the locked limits file, the pending list |
 | `doc/` | design notes, sizing results, the comparison with the kit's inverters, the Razor flop's timing and the design review |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults of sign-off in `tests/faults/` |
