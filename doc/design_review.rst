@@ -37,7 +37,9 @@ Findings of the plan review
        shadow and raises false alarms.
      - blocks the release
      - The fault's entry fails spec:razor_false_alarms.
-     - Not built yet: comes with uvmon_razordff_1 (pending plan:fault:shadow_same_clock).
+     - signoff's faults check: ``tests/faults/shadow_same_clock.patch`` is caught by
+       razor_false_alarms/schematic (72 false alarms at tt, 67 at ss), and
+       ``tests/test_razor_window.py`` shows the false alarm at -500 ps.
    * - R3
      - OpenSTA pairs the Razor falling-edge hold with the edge before the launch, where it
        always passes.
@@ -64,8 +66,9 @@ Findings of the plan review
      - wrong result
      - XOR from the slave node; minimum high pulse characterised with ERR kept low;
        razor_narrow_high and canary_narrow_high at a 600 ps high phase.
-     - Not built yet: the window benches (pending uvmon:spec:razor_narrow_high and
-       uvmon:spec:canary_narrow_high).
+     - The comparison reads sb and sbb (``doc/razor.rst``). razor_narrow_high/schematic
+       is 0 at tt and ss. The minimum high pulse in Liberty and canary_narrow_high are not
+       built yet (pending plan:cell:uvmon_razordff_1 and uvmon:spec:canary_narrow_high).
    * - R6
      - Stretch comparison rows against the kit were decided by their wording.
      - uvmon_inv_1's FO4 delay estimated at 0.89 of the kit's against a 0.8 bound.
@@ -220,4 +223,38 @@ Cases from the second reading
      - holds
      - Every window sweep runs both data edges; missed and silent add, guard_ps is the
        smaller band.
-     - Not built yet: the window benches (pending plan:case:window_both_edges).
+     - ``benches/razor_window.py`` runs both edges and adds missed and silent over them,
+       with a test that splits each edge out. canary_window is not built yet (pending
+       plan:case:window_both_edges).
+
+Review of the Razor flop schematic
+----------------------------------
+
+The schematic of uvmon_razordff_1 (commit c5e0590) was worked through by a reviewer with no
+part in it, with the specification rows, the plan's description of the flop and the rules of
+the design notes. The reviewer simulated the schematic in ngspice with the project's models,
+with 50 ps ramps and 10 fF on Q and ERR, and showed no fault. The cases run:
+
+- Device sizes: all 73 devices at least 0.42 um, no pfet finger over 0.675 um.
+- razor_false_alarms and razor_narrow_high at tt and ss, both data edges, -1000 to -300 ps in
+  20 ps steps (288 runs): Q right in every run, ERR at 0 from the first falling edge on.
+- razor_missed and razor_silent at both corners, both edges, from -100 to 2000 ps (344 runs):
+  none missed and none silent. The last arrival that Q still takes was -40 ps (rising D) and
+  -35 ps (falling D) at ss, -25 ps at tt, and bisected to 0.001 ps at ss it gave a late Q but
+  never a silent one. The window ends at 2000 and 1920 ps at ss, 420 ps beyond the rows.
+- The 600 ps high phase at ss at the ends of the window: Q right with ERR low at -300 ps,
+  ERR set at +50 ps and held through the next high phase, the last arrival raising ERR at
+  +600 ps (rising D) and +520 ps (falling D).
+- The rising-edge race with an error already held (24 runs): the comparison output glitches
+  to 0.90 VDD 264 ps after the rising edge at ss, about 120 ps after clkp has closed the
+  error latch, and a held ERR stays above 0.999 VDD until the next falling edge.
+- Hold against the falling edge: ERR stays at 0 for a change of D 20 ps (rising) or -60 ps
+  (falling) after the falling edge at ss, and 30 or -40 ps at tt.
+- Power-up: every combination of the latch nodes, D and the starting clock level (256 runs)
+  gives a right ERR from 0.33 ns after the first falling edge and a right Q throughout.
+- Minimum pulses, for the characterisation to come: a 125 ps high pulse keeps ERR low at ss
+  (100 ps fails), and a 250 ps low pulse writes and clears ERR at ss (200 ps fails).
+- The shadow_same_clock fault fails razor_false_alarms at both corners.
+
+Not run in the review: other corners, mismatch, extracted parasitics, other slews, several
+changes of D in one high phase and supply noise.
