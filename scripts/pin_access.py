@@ -7,6 +7,10 @@ from pathlib import Path
 import odb
 import openroad
 
+# openroad runs this script by its path, so the project's root is put on the path for uvmon
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from uvmon.router import covered  # noqa: E402
+
 SITE_GAP = 10  # empty sites on either side of each cell
 ROUTING_LAYERS = "met1-met5"  # MIN_ROUTING_LAYER and MAX_ROUTING_LAYER of the platform
 
@@ -89,15 +93,6 @@ def place(db, block, names):
 def tracks(values):
     """Track positions as a set; OpenROAD's Python gives a lone track as a bare number."""
     return set(values) if isinstance(values, (list, tuple)) else {values}
-
-
-def covered(pad, boxes):
-    """True when the union of boxes covers the rectangle pad (x0, y0, x1, y1)."""
-    x0, y0, x1, y1 = pad
-    xs = sorted({x0, x1} | {b[i] for b in boxes for i in (0, 2) if x0 < b[i] < x1})
-    ys = sorted({y0, y1} | {b[i] for b in boxes for i in (1, 3) if y0 < b[i] < y1})
-    return all(any(b[0] <= left and right <= b[2] and b[1] <= bottom and top <= b[3] for b in boxes)
-               for left, right in zip(xs, xs[1:]) for bottom, top in zip(ys, ys[1:]))
 
 
 def main(argv):

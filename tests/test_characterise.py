@@ -1,4 +1,3 @@
-import itertools
 import math
 import re
 from pathlib import Path

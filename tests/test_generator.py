@@ -1,5 +1,4 @@
 import re
-import shutil
 import time
 from pathlib import Path
 

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -11,6 +10,7 @@ from collections import Counter
 from pathlib import Path
 
 from uvmon.corners import ROOT
+from uvmon.models import ModelError, pdk_root
 
 BLOCK = ROOT / "block"
 DESIGN = "uvmon_block"
@@ -19,7 +19,7 @@ RESULTS = WORK / "results" / "sky130hd" / DESIGN / "base"
 REPORTS = WORK / "reports" / "sky130hd" / DESIGN / "base"
 LOGS = WORK / "logs" / "sky130hd" / DESIGN / "base"
 CASES = ROOT / "tests" / "cases" / "block"
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+KIT_VERILOG = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 WIDTH = 8
 MASK = (1 << WIDTH) - 1
 INITIAL = (1, 0, 0)  # clear, subtract and operand as the testbench holds them before the first vector
@@ -102,7 +102,11 @@ def compare(trace, expected, least_checked):
 # SIMULATION
 
 def kit_models():
-    models = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
+    try:
+        folder = pdk_root() / KIT_VERILOG
+    except ModelError as error:
+        raise BlockError(str(error)) from None
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
     for model in models:
         if not model.exists():
             raise BlockError(f"{model}: the kit's Verilog model is missing")

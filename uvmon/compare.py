@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -94,10 +93,10 @@ def _positive(value):
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ComparisonError("PDK_ROOT is not set")
-    return Path(root)
+    try:
+        return models.pdk_root()
+    except ModelError as error:
+        raise ComparisonError(str(error)) from None
 
 
 def read_settings(path=SETTINGS):

@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -15,7 +14,7 @@ from uvmon.corners import ROOT, CornerError, read_corners
 from uvmon.lef import LefError, macro_size
 from uvmon.schematic import subcircuit_body
 from uvmon.liberty import LibertyError, read_library
-from uvmon.models import ModelError, SimulationError, model_lines, run_ngspice
+from uvmon.models import ModelError, pdk_root, SimulationError, model_lines, run_ngspice
 from uvmon.sizing import SizingError, read_sweep
 from uvmon.svg import PlotError, Series, linear_axis, log_axis, plot
 from uvmon.vtc import error_percent, switching_threshold
@@ -204,10 +203,10 @@ def pfet_models(netlist, name):
 
 
 def kit_netlist():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DatasheetError("PDK_ROOT is not set")
-    return Path(root) / KIT_NETLIST
+    try:
+        return pdk_root() / KIT_NETLIST
+    except ModelError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def threshold_kind(model):

@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -77,10 +76,10 @@ def _number(value):
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TimingError("PDK_ROOT is not set")
-    return Path(root)
+    try:
+        return models.pdk_root()
+    except ModelError as error:
+        raise TimingError(str(error)) from None
 
 
 def read_settings(path=SETTINGS):

@@ -24,16 +24,20 @@ class MeasureError(Exception):
     """A measure that a deck echoes failed, is missing or is not a number."""
 
 
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ModelError("PDK_ROOT is not set")
+    return Path(root)
+
+
 def model_lines(corner):
     """The .param and .include lines of one corner section of the kit's model library.
 
     The section is copied with absolute paths rather than loaded through .lib, which
     parses the whole library and adds about 7 s to every run.
     """
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ModelError("PDK_ROOT is not set")
-    library = Path(root) / LIBRARY
+    library = pdk_root() / LIBRARY
     try:
         text = library.read_text()
     except FileNotFoundError:
