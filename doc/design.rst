@@ -358,7 +358,9 @@ because its netlist holds four times the devices.
 Rules for the flops and the block
 ---------------------------------
 
-These are not built yet. They are kept here so that the parts are built with them.
+The Razor window bench and the flop timing note follow these rules already. The block's
+Razor exception and the flops' characterisation are not built yet, and are kept here so
+that they are built with them.
 
 - The Razor hold exception in the block's SDC moves only the check against the falling
   capture edge::

@@ -158,9 +158,9 @@ was 0.61 mV at tt and 0.54 mV at ss. The two corners ran in parallel on two core
 transients each, in 359 s at tt and 330 s at ss.
 
 Between the flop's setup point and the start of the window there is a narrow band where the
-flop still takes the new value but late. In a probe at tt (not kept) with arrivals 31 to 24 ps before R,
-CLK-to-Q grew from about 207 ps to 277 ps or more while ERR stayed low, because Q and the
-shadow agreed. Q is right there, so no row counts it, but a block must still meet setup at the
+flop still takes the new value but late. In a probe at tt (not kept) with arrivals 31 to 24 ps
+before R, CLK-to-Q grew from about 207 ps to 277 ps or more while ERR stayed low, because Q and
+the shadow agreed. Q is right there, so no row counts it, but a block must still meet setup at the
 flop's own setup point.
 
 The planted fault ``tests/faults/shadow_same_clock.patch`` makes the shadow latch transparent

@@ -42,9 +42,9 @@ Liberty, the LEF, its own DC sweep and that comparison.
 sign-off compares with every rebuild. `make sizing` reruns the inverter sizing sweep that writes
 `doc/sizing.rst`. `make razor-timing` times the Razor flop's schematic beside the kit's extracted
 sky130_fd_sc_hd__dfxtp_1 at both corners, writes `build/flop_timing/flop_timing.json` and rewrites
-`doc/razor_timing.rst`; it is not part of `make check`, but `make test` extracts dfxtp_1 for the
-tests that simulate it. `make access` counts the access points that OpenROAD's pin access finds on each signal pin of our
-cells and of the kit's inv_1 (design notes, section LEF).
+`doc/razor_timing.rst`. It is not part of `make check`, but `make test` extracts dfxtp_1 for the
+tests that simulate it. `make access` counts the access points that OpenROAD's pin access finds
+on each signal pin of our cells and of the kit's inv_1 (design notes, section LEF).
 
 ## Sign-off
 
