@@ -10,7 +10,7 @@ from collections import Counter
 from pathlib import Path
 
 from uvmon.corners import ROOT
-from uvmon.models import ModelError, pdk_root
+from uvmon.models import pdk_root
 
 BLOCK = ROOT / "block"
 DESIGN = "uvmon_block"
@@ -102,10 +102,7 @@ def compare(trace, expected, least_checked):
 # SIMULATION
 
 def kit_models():
-    try:
-        folder = pdk_root() / KIT_VERILOG
-    except ModelError as error:
-        raise BlockError(str(error)) from None
+    folder = pdk_root() / KIT_VERILOG
     models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
     for model in models:
         if not model.exists():

@@ -92,13 +92,6 @@ def _positive(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
-def pdk_root():
-    try:
-        return models.pdk_root()
-    except ModelError as error:
-        raise ComparisonError(str(error)) from None
-
-
 def read_settings(path=SETTINGS):
     table = read_toml(path, "comparison settings", ComparisonError)
     pairs = table.get("pairs")
@@ -159,7 +152,7 @@ def read_settings(path=SETTINGS):
             raise ComparisonError(f"{path}: the miss of {miss.cell} names an unknown cell, corner or figure")
         misses.append(miss)
 
-    root = pdk_root()
+    root = models.pdk_root()
     return Settings([list(pair) for pair in pairs], list(corners), table["kit_corner"], root / table["kit_lef"],
                     str(root / table["kit_liberty"]), root / table["kit_cdl"], float(table["site_width_um"]),
                     dict(bench), {key: tuple(float(value) for value in band) for key, band in bands.items()}, misses,
@@ -169,7 +162,7 @@ def read_settings(path=SETTINGS):
 # EXTRACTION
 
 def extract(cells, config=CONFIG, root=ROOT):
-    """Flat netlists of our cells and the kit's, written by signoff into build/extracted."""
+    """Flat netlists of cells, written by signoff into build/extracted."""
     try:
         result = subprocess.run(["signoff", "extract", config, *cells], cwd=root, capture_output=True, text=True)
     except FileNotFoundError:
@@ -627,7 +620,7 @@ def gate_area(cdl, name, pin="A"):
 
 def oxide_capacitance(process):
     """Cox of the 1.8 V devices in the kit's parameters of a process, in F/m2."""
-    path = pdk_root() / Path(LIBRARY).parent / "continuous" / f"parameters_fet_{process}.spice"
+    path = models.pdk_root() / Path(LIBRARY).parent / "continuous" / f"parameters_fet_{process}.spice"
     if not path.is_file():
         raise ComparisonError(f"kit parameters {path} not found")
     found = re.findall(r"^\.param\s+sw_tox_lv_corner\s*=\s*\{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}\s*$",
@@ -872,7 +865,8 @@ def document(result, settings, corners, opinions, extracted=EXTRACTED):
     lines += ["Run", "---", ""]
     lines += _paragraph(
         f"The figures in this note come from ``{TARGET}``, which runs ``{COMMAND}``. It calls ``signoff "
-        f"extract {CONFIG}`` on the four cells, reads their netlists from build/extracted, and runs one "
+        f"extract {CONFIG}`` on the kit's cells, reads their netlists and ours (from ``make extract``) "
+        "from build/extracted, and runs one "
         "deck a corner in build/comparison/CORNER with ``set num_threads=1``, the two corners side by side. "
         "The models are the corner's section of the kit's sky130.lib.spice, included as signoff includes "
         "them. The kit's LEF, Liberty and schematics are those of sky130_fd_sc_hd in the kit's libs.ref.")
@@ -962,8 +956,9 @@ def document(result, settings, corners, opinions, extracted=EXTRACTED):
 def run(settings, extract_first=True, extracted=EXTRACTED, runs=RUNS, jobs=WORKERS, cells_folder=CELLS):
     corners = read_corners()
     chosen = [corner_named(corners, name) for name in settings.corners]
+    # Our netlists are the ones that make extract wrote and the characteriser read.
     if extract_first:
-        extract(settings.cells)
+        extract(settings.kit)
     netlists = [read_netlist(extracted, name) for name in settings.cells]
     areas = footprint(settings, cells_folder)
     workers = max(1, min(jobs, WORKERS, len(chosen)))

@@ -14,7 +14,7 @@ from uvmon.corners import ROOT, CornerError, read_corners
 from uvmon.lef import LefError, macro_size
 from uvmon.schematic import subcircuit_body
 from uvmon.liberty import LibertyError, read_library
-from uvmon.models import ModelError, pdk_root, SimulationError, model_lines, run_ngspice
+from uvmon.models import ModelError, SimulationError, model_lines, pdk_root, run_ngspice
 from uvmon.sizing import SizingError, read_sweep
 from uvmon.svg import PlotError, Series, linear_axis, log_axis, plot
 from uvmon.vtc import error_percent, switching_threshold
@@ -203,10 +203,7 @@ def pfet_models(netlist, name):
 
 
 def kit_netlist():
-    try:
-        return pdk_root() / KIT_NETLIST
-    except ModelError as error:
-        raise DatasheetError(str(error)) from None
+    return pdk_root() / KIT_NETLIST
 
 
 def threshold_kind(model):
@@ -617,7 +614,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         written = run(arguments.cells, arguments.comparison, arguments.liberty, arguments.out)
-    except (DatasheetError, CornerError) as error:
+    except (DatasheetError, CornerError, ModelError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     for path in written:

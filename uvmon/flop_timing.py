@@ -75,13 +75,6 @@ def _number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def pdk_root():
-    try:
-        return models.pdk_root()
-    except ModelError as error:
-        raise TimingError(str(error)) from None
-
-
 def read_settings(path=SETTINGS):
     table = read_toml(path, "flop timing settings", TimingError)
     for key in ("ours", "kit", "schematic", "extracted", "kit_liberty"):
@@ -133,7 +126,7 @@ def read_settings(path=SETTINGS):
         misses[key] = " ".join(reason.split())
 
     return Settings(table["ours"], table["kit"], ROOT / table["schematic"], table["extracted"], list(corners),
-                    str(pdk_root() / table["kit_liberty"]), float(table["target"]),
+                    str(models.pdk_root() / table["kit_liberty"]), float(table["target"]),
                     {key: float(bench[key]) for key in BENCH_KEYS}, iterations,
                     {key: (bracket[0] * PS, bracket[1] * PS) for key, bracket in brackets.items()},
                     {key: tuple(float(value) for value in band) for key, band in bands.items()}, misses)
