@@ -7,8 +7,8 @@ import pytest
 
 from uvmon import cell, devices, placer, router
 from uvmon.devices import DeviceError, Drawing
-from uvmon.schematic import SchematicError, read_cdl
-from uvmon.tech import RULES_FILE, RuleError, Rules
+from uvmon.schematic import SchematicError
+from uvmon.tech import LAYERS, RULES_FILE, RuleError, Rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "generator"
@@ -102,12 +102,6 @@ def test_missing_schematic_is_refused(tmp_path):
         build_into(tmp_path / "out", folder)
 
 
-def test_gap_in_a_row_is_refused(tmp_path):
-    with pytest.raises(placer.PlacementError, match="MN1 leaves a gap in the n row"):
-        build_into(tmp_path, CASES / "gap")
-    assert written(tmp_path) == []
-
-
 def test_cli_reports_each_failure(tmp_path, capsys):
     status = cell.main([str(CASES / "narrow"), str(ROOT / "cells" / "uvmon_inv_1"),
                         "--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")])
@@ -151,19 +145,58 @@ def test_tap_has_contacts_and_implant(rules):
 
 
 # PLACER
-def test_placer_shares_diffusion_and_flips_devices(rules):
-    schematic = read_cdl(ROOT / "cells" / "uvmon_inv_4" / "uvmon_inv_4.cdl", "uvmon_inv_4")
-    order = [(f"MN{i}" if i < 4 else None, f"MP{i}") for i in range(8)]
-    kinds = {"nfet_01v8": "n", "pfet_01v8": "p"}.get
-    row = placer.place(schematic, order, kinds)
-    contacts = [item for item in row if isinstance(item, placer.Contact)]
-    assert len(contacts) == 9
-    assert [c.pmos for c in contacts] == ["VPWR", "Y"] * 4 + ["VPWR"]
-    assert [c.nmos for c in contacts] == ["VGND", "Y", "VGND", "Y", "VGND"] + [None] * 4
-    with pytest.raises(placer.PlacementError, match="leaves out MP7"):
-        placer.place(schematic, order[:-1], kinds)
-    with pytest.raises(placer.PlacementError, match=r"MP0 \(pfet_01v8\) is placed in the n row"):
-        placer.place(schematic, [("MP0", "MN0")], kinds)
+KINDS = {"nfet_01v8": "n", "pfet_01v8": "p"}.get
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    _, schematic, recipe = cell.load(ROOT / "cells" / "uvmon_inv_4")
+    return schematic, recipe["ORDER"]
+
+
+def row_devices(columns, kind):
+    return [column.device(kind) for column in columns if column.device(kind) is not None]
+
+
+def test_placer_turns_devices_to_share_diffusion(inverter):
+    schematic, order = inverter
+    columns = placer.place(schematic, order, KINDS)
+    assert [(column.nmos and column.nmos.name, column.pmos.name) for column in columns] == order
+    for kind, width in (("n", 420), ("p", 595)):
+        row = row_devices(columns, kind)
+        assert all(first.right == second.left for first, second in zip(row, row[1:]))
+        for device in row:
+            transistor = schematic.transistor(device.name)
+            assert {device.left, device.right} == {transistor.source, transistor.drain}
+            assert (device.gate, device.width) == ("A", width)
+
+
+def test_placer_puts_the_rails_at_the_row_ends(inverter):
+    schematic, order = inverter
+    columns = placer.place(schematic, order, KINDS)
+    assert [(device.left, device.right) for device in row_devices(columns, "n")] == [("VGND", "Y"), ("Y", "VGND")] * 2
+    assert [(device.left, device.right) for device in row_devices(columns, "p")] == [("VPWR", "Y"), ("Y", "VPWR")] * 4
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda order: [("MP0", "MN0")] + order[1:], r"MP0 \(pfet_01v8\) is placed in the n row"),
+    (lambda order: order + [("MN0", None)], "MN0 is placed twice"),
+    (lambda order: order[:-1], "recipe leaves out MP7"),
+])
+def test_placer_refuses_a_bad_order(inverter, change, message):
+    schematic, order = inverter
+    with pytest.raises(placer.PlacementError, match=message):
+        placer.place(schematic, change(order), KINDS)
+
+
+def test_gap_in_a_row_is_built(tmp_path, rules):
+    # The nfets meet on VGND, so their diffusion runs on under the pfet-only column.
+    build_into(tmp_path, CASES / "gap")
+    top = gdstk.read_gds(str(tmp_path / "gds" / "gap.gds")).top_level()[0]
+    diffusion = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == LAYERS["diff.drawing"]]
+    islands = gdstk.boolean(diffusion, [], "or")
+    n_row = [island for island in islands if island.bounding_box()[1][1] < rules.um("nwell_bottom")]
+    assert len(n_row) == 1
 
 
 # WHOLE CELLS
@@ -197,39 +230,6 @@ def test_rebuild_is_byte_identical(tmp_path):
 
 
 # ROUTER
-def column(x, kind, net, cuts):
-    return cell.Column(x, kind, net, cuts)
-
-
-def test_straps_reach_their_rails(rules):
-    drawing = Drawing()
-    straps = router.straps(rules, drawing, [column(0, "n", "VGND", (360, 530)), column(500, "p", "VPWR", (1900, 2070)),
-                                             column(1000, "n", "Y", (360, 530))], ("VGND", "VPWR"), 2720)
-    assert (straps[0].y0, straps[1].y1) == (0, 2720)
-    assert (straps[2].y0, straps[2].y1) == (360 - rules.nm("li.5"), 530 + rules.nm("li.5"))
-
-
-def test_channel_joins_columns_of_a_net(rules):
-    drawing = Drawing()
-    columns = [column(0, "n", "Y", (360, 530)), column(0, "p", "Y", (1900, 2070)),
-               column(860, "n", "Y", (360, 530)), column(860, "p", "VPWR", (1900, 2070))]
-    straps = router.straps(rules, drawing, columns, ("VGND", "VPWR"), 2720)
-    lower, upper = router.channel(rules, drawing, straps, ("VGND", "VPWR"))
-    assert (lower, upper) == (530 + rules.nm("li.5"), 1900 - rules.nm("li.5"))
-    bars = [rect for rect in drawing.on("li1.drawing", "Y") if rect.x1 - rect.x0 > rules.nm("licon.3")]
-    assert len(bars) == 1 and (bars[0].x0, bars[0].x1) == (0, 860 + rules.nm("licon.3"))
-    assert bars[0].y0 == lower + rules.nm("li.3")
-
-
-def test_channel_refuses_a_crossing(rules):
-    drawing = Drawing()
-    columns = [column(0, "n", "Y", (360, 530)), column(860, "n", "Y", (360, 530)),
-               column(430, "n", "Z", (360, 530)), column(430, "p", "Z", (1900, 2070))]
-    straps = router.straps(rules, drawing, columns, ("VGND", "VPWR"), 2720)
-    with pytest.raises(router.RoutingError, match="runs into"):
-        router.channel(rules, drawing, straps, ("VGND", "VPWR"))
-
-
 def test_track_patch_widens_a_pin_to_a_track(rules):
     drawing = Drawing()
     drawing.add("li1.drawing", 300, 700, 470, 1400, "A")

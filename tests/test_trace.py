@@ -111,6 +111,26 @@ def test_magic_units(kit):
     assert (tech.lambda_nm, tech.drc_scale, tech.unit_nm) == (10, 10, 1)
 
 
+# CIF OUTPUT
+
+def test_npc_enclosure_traces(kit):
+    traces, faults = trace.trace(CASES / "table_npc.toml", kit)
+    assert faults == []
+    enclosure = [entry for entry in traces if entry.name == "npc_enclosure"]
+    assert len(enclosure) == 1 and enclosure[0].text == "layer NPC pc: grow 100"
+
+
+def test_npc_enclosure_one_grid_step_off(kit):
+    faults = faults_of("table_npc_off.toml", kit)
+    assert len(faults) == 1 and "npc_enclosure = 0.095 in the table but 0.1" in faults[0]
+
+
+def test_npc_enclosure_without_npc_block(kit):
+    faults = faults_of("table_npc.toml", replace(kit, magic=CASES / "deck.tech"))
+    assert len(faults) == 1
+    assert "npc_enclosure not traced" in faults[0] and "no 'layer NPC pc' block" in faults[0]
+
+
 # MODEL FILES
 
 def test_models_clean_in_either_bin_order(fake_kit):

@@ -4,12 +4,11 @@ import argparse
 import datetime
 import runpy
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
 
-from . import antenna, devices, frame, placer, router
+from . import antenna, devices, frame, placer, router, rows
 from .devices import Drawing
 from .schematic import read_cdl
 from .tech import LAYERS, Rules
@@ -20,14 +19,7 @@ WELLS = ("VNB", "VPB")
 # gdstk stamps the library with the current time unless told otherwise, and a rebuild
 # must give the same bytes, so every file carries the Unix epoch instead.
 GDS_TIMESTAMP = datetime.datetime(1970, 1, 1)
-
-
-@dataclass
-class Column:
-    x: int
-    kind: str
-    net: str
-    cuts: tuple
+MAX_EXTRA_SITES = 4
 
 
 class BuildError(Exception):
@@ -41,128 +33,111 @@ def load(cell_dir):
     if not recipe_file.is_file():
         raise BuildError(f"recipe {recipe_file} not found")
     recipe = runpy.run_path(str(recipe_file))
-    if "ORDER" not in recipe:
-        raise BuildError(f"recipe {recipe_file} has no ORDER")
     return name, read_cdl(cell_dir / f"{name}.cdl", name), recipe
 
 
-def device_widths(rules, schematic):
-    """The one finger width of each row, after refusing devices that cannot be drawn."""
-    kinds, widths = {}, {"n": set(), "p": set()}
+def device_kinds(rules, schematic):
+    """The row of each device model, after refusing devices that cannot be drawn."""
+    kinds = {}
     for transistor in schematic.transistors:
         kind, implant = devices.check_device(rules, transistor.name, transistor.model,
                                              transistor.width, transistor.length)
         if implant:
             raise BuildError(f"{transistor.name}: threshold implants are not placed yet")
+        (n_bottom, n_limit), (p_limit, p_top) = frame.diffusion_spans(rules)
+        width = round(transistor.width * 1000)
+        if kind == "n" and n_bottom + width > n_limit:
+            raise BuildError(f"{transistor.name}: nfet finger of {transistor.width} um does not fit under the nwell")
+        if kind == "p" and p_top - width < p_limit:
+            raise BuildError(f"{transistor.name}: pfet finger of {transistor.width} um does not fit "
+                             "between the nwell edge and the hvtp band")
         kinds[transistor.model] = kind
-        widths[kind].add(round(transistor.width * 1000))
-    for kind, found in widths.items():
-        if len(found) != 1:
-            raise BuildError(f"the {kind} row needs one finger width, found {sorted(found)}")
-    return kinds, widths["n"].pop(), widths["p"].pop()
+    return kinds
+
+
+def cell_width(rules, drawing, extra_sites=0, npc=()):
+    """Width in whole sites that holds every shape with half its spacing, and the pfet gates hvtp.4 inside."""
+    margins = {"diff.drawing": rules.nm("difftap.3") // 2, "poly.drawing": rules.nm("poly.2") // 2,
+               "li1.drawing": rules.nm("li.3") // 2, "met1.drawing": rules.nm("m1.2") // 2,
+               "npc.drawing": rules.nm("npc.2") // 2}
+    extent = max(rect.x1 + margins[rect.layer] for rect in list(drawing.rects) + list(npc) if rect.layer in margins)
+    nwell = rules.nm("nwell_bottom")
+    p_diffusion = [rect for rect in drawing.on("diff.drawing") if rect.y0 >= nwell]
+    p_gates = [rect for rect in drawing.on("poly.drawing")
+               if any(rect.x0 < diff.x1 and diff.x0 < rect.x1 and rect.y0 < diff.y1 and diff.y0 < rect.y1
+                      for diff in p_diffusion)]
+    if p_gates:
+        extent = max(extent, max(gate.x1 for gate in p_gates) + rules.nm("hvtp.4"))
+    site = rules.nm("site_width")
+    return (-(-extent // site) + extra_sites) * site
 
 
 def draw(rules, schematic, recipe):
-    drawing = Drawing()
     height = rules.nm("height")
-    kinds, n_width, p_width = device_widths(rules, schematic)
-    ground, power = RAILS
-
-    # ROWS
-    half_poly_space = rules.nm("poly.2") // 2
-    (n_bottom, n_limit), (p_limit, p_top) = frame.diffusion_spans(rules)
-    n_row = (n_bottom, n_bottom + n_width)
-    p_row = (p_top - p_width, p_top)
-    if n_row[1] > n_limit:
-        raise BuildError(f"nfet finger of {n_width / 1000} um does not fit under the nwell")
-    if p_row[0] < p_limit:
-        raise BuildError(f"pfet finger of {p_width / 1000} um does not fit between the nwell edge and the hvtp band")
-
+    kinds = device_kinds(rules, schematic)
     inputs = [port for port in schematic.ports if port not in RAILS + WELLS
               and any(t.gate == port for t in schematic.transistors)]
-    if len(inputs) != 1:
-        raise BuildError(f"one input pad is placed, the schematic has {inputs}")
-
-    # Signal columns keep their li1 clear of the rail li1; rail columns push their cuts to the rail.
-    rail_half = rules.nm("rail_li_width") // 2
-    keep = rail_half + rules.nm("li.3") + rules.nm("li.5") - rules.nm("licon.5c")
-
-    def cut_region(kind, net):
-        if kind == "n":
-            return (n_row, "low") if net == ground else ((max(n_row[0], keep), n_row[1]), "centre")
-        return (p_row, "high") if net == power else ((p_row[0], min(p_row[1], height - keep)), "centre")
+    outputs = [port for port in schematic.ports if port not in RAILS + WELLS + tuple(inputs)]
 
     # PLACE DEVICES
-    row = placer.place(schematic, recipe["ORDER"], kinds.get)
-    size = rules.nm("licon.3")
-    contact_to_gate = rules.nm("licon.11")
-    enclosure = rules.nm("licon.5a")
-    if contact_to_gate + size + enclosure < rules.nm("poly.7"):
-        raise BuildError("a contacted source or drain is shorter than poly.7")
-    cursor = max(rules.nm("difftap.3") // 2 + enclosure, rules.nm("hvtp.4") - contact_to_gate - size)
-    columns, gate_items = [], []
-    spans = {"n": [], "p": []}
-    for item in row:
-        if isinstance(item, placer.Contact):
-            for kind, net in (("n", item.nmos), ("p", item.pmos)):
-                if net is None:
-                    continue
-                (low, high), align = cut_region(kind, net)
-                cuts = devices.contact_column(rules, drawing, cursor, low, high, net, align)
-                columns.append(Column(cursor, kind, net, cuts))
-                spans[kind].append(cursor)
-            cursor += size + contact_to_gate
-        else:
-            gate_items.append((cursor, item))
-            cursor += rules.nm("gate_length") + contact_to_gate
-    for kind, (bottom, top) in (("n", n_row), ("p", p_row)):
-        drawing.add("diff.drawing", min(spans[kind]) - enclosure, bottom, max(spans[kind]) + size + enclosure, top)
+    columns = placer.place(schematic, recipe.get("ORDER"), kinds.get)
 
-    # GATES
-    pad_x = half_poly_space + rules.nm("licon.8")
-    npc_low, npc_high = rules.nm("npc_bottom"), rules.nm("npc_top")
-    pad_y = npc_low + (npc_high - npc_low - size) // 2
-    pad_y -= pad_y % rules.grid
-    bar = (pad_y - rules.nm("licon.8a"), pad_y + size + rules.nm("licon.8a"))
-    cap = rules.nm("poly.8")
-    gates = []
-    for x, item in gate_items:
-        low = n_row[0] - cap if item.nmos else bar[0]
-        high = p_row[1] + cap if item.pmos else bar[1]
-        gates.append(drawing.add("poly.drawing", x, low, x + rules.nm("gate_length"), high, item.net))
+    # CONTACTS, GATES AND PADS
+    def build_rows(extra):
+        drawing = Drawing()
+        return drawing, rows.draw(rules, drawing, columns, extra)
+
+    placed, layout, pads = rows.with_pads(rules, build_rows, columns)
+    for pad in pads:
+        if pad.net in RAILS:
+            raise BuildError(f"gate tied to {pad.net}: the generator has no tie cells")
 
     # ROUTE
-    strap_list = router.straps(rules, drawing, columns, RAILS, height)
-    lower, upper = router.channel(rules, drawing, strap_list, RAILS)
-    pad = router.input_pad(rules, drawing, inputs[0], pad_x, pad_y, lower + rules.nm("li.3"),
-                           [g for g in gates if g.net == inputs[0]], bar)
-
-    # CELL WIDTH
-    margins = {"diff.drawing": rules.nm("difftap.3") // 2, "poly.drawing": half_poly_space,
-               "li1.drawing": rules.nm("li.3") // 2, "met1.drawing": rules.nm("m1.2") // 2}
-    extent = max(rect.x1 + margins[rect.layer] for rect in drawing.rects if rect.layer in margins)
-    p_gates = [gate for gate, (x, item) in zip(gates, gate_items) if item.pmos]
-    extent = max(extent, max(g.x1 for g in p_gates) + rules.nm("hvtp.4"))
-    site = rules.nm("site_width")
-    width = -(-extent // site) * site
-
-    # FRAME
-    # The rails go in before the pins grow, so that the growth keeps li.3 from the rail li1.
-    frame.add_frame(rules, drawing, width, RAILS)
+    # npc round a pad that leaves the band keeps half of npc.2 from the side. The cell grows by
+    # a site at a time until every net is routed.
+    outside = [pad.npc for pad in pads if pad.npc.y0 < rules.nm("npc_bottom") or pad.npc.y1 > rules.nm("npc_top")]
+    last_error = None
+    for extra_sites in range(MAX_EXTRA_SITES + 1):
+        drawing = Drawing(list(placed.rects), list(placed.labels))
+        width = cell_width(rules, placed, extra_sites, outside)
+        frame.add_frame(rules, drawing, width, RAILS)
+        rows.add_npc(rules, drawing, pads, layout)
+        terminals = {}
+        for rect in drawing.on("li1.drawing"):
+            if rect.net is not None and rect.net not in RAILS:
+                terminals.setdefault(rect.net, []).append(rect)
+        xs = [layout.x(step) for step in range(-(layout.x0 // layout.half) - 1, width // layout.half + 2)]
+        ys = rows.route_rows(rules)
+        try:
+            router.Router(rules, drawing, xs, ys).route(terminals, width)
+            spaces = {"li1.drawing": rules.nm("li.3"), "met1.drawing": rules.nm("m1.2")}
+            widths = {"li1.drawing": rules.nm("li.1"), "met1.drawing": rules.nm("m1.1")}
+            router.bridge_gaps(drawing, list(spaces), spaces, widths, rules.grid)
+            areas = {"li1.drawing": rules.area("li.6"), "met1.drawing": rules.area("m1.6")}
+            router.check_nets(drawing, list(spaces), spaces, terminals, areas)
+            break
+        except router.RoutingError as error:
+            last_error = error
+    else:
+        raise BuildError(f"{last_error} (tried {MAX_EXTRA_SITES} more sites)")
 
     # PINS
-    outputs = [port for port in schematic.ports if port not in RAILS + WELLS + tuple(inputs)]
+    margin = rules.nm("li.3") // 2
     all_tracks_x = list(range(rules.nm("track_offset_x"), width, rules.nm("track_pitch_x")))
-    tracks_x = [x for x in all_tracks_x if x - rules.nm("li.1") // 2 >= margins["li1.drawing"]
-                and x + rules.nm("li.1") // 2 <= width - margins["li1.drawing"]]
+    tracks_x = [x for x in all_tracks_x if x - rules.nm("li.1") // 2 >= margin
+                and x + rules.nm("li.1") // 2 <= width - margin]
     tracks_y = list(range(rules.nm("track_offset_y"), height, rules.nm("track_pitch_y")))
     pins = {}
     for net in inputs + outputs:
+        if not drawing.on("li1.drawing", net):
+            raise BuildError(f"port {net} has no li1 in the cell")
         point = router.track_patch(rules, drawing, net, tracks_x, tracks_y)
         if point is None:
             piece = drawing.on("li1.drawing", net)[0]
             point = ((piece.x0 + piece.x1) // 2, (piece.y0 + piece.y1) // 2)
         pins[net] = point
+        if net in inputs:
+            router.stretch_pin(rules, drawing, net, tracks_y)
         router.pad_access(rules, drawing, net, all_tracks_x, tracks_y, width)
     for net, (x, y) in pins.items():
         for piece in outermost(drawing.on("li1.drawing", net)):
@@ -244,6 +219,10 @@ def write_lef(rules, drawing, name, width, inputs, outputs, path):
     obstructions = [rect for rect in drawing.on("li1.drawing") if rect.net not in pinned]
     lines += ["  OBS", "      LAYER li1 ;"]
     lines += [lef_rect(rect) for rect in sorted(outermost(obstructions), key=lambda r: (r.y0, r.x0))]
+    metal = [rect for rect in drawing.on("met1.drawing") if rect.net not in RAILS]
+    if metal:
+        lines += ["      LAYER met1 ;"]
+        lines += [lef_rect(rect) for rect in sorted(outermost(metal), key=lambda r: (r.y0, r.x0))]
     lines += ["  END", f"END {name}", "END LIBRARY", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

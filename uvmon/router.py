@@ -1,8 +1,9 @@
-"""In-cell wiring on li1: diffusion straps, rail drops, the channel between the rows, input pads and pin growth."""
+"""In-cell wiring on li1 and met1, and pin growth over the via pads of the block's router."""
 
+import heapq
 from collections import defaultdict
 
-from .devices import poly_contact
+from .devices import Rect
 
 
 class RoutingError(Exception):
@@ -18,92 +19,6 @@ def spaced(first, second, space):
 def clear_of(drawing, rect, space):
     """True when rect keeps space from every shape of another net on its layer."""
     return all(spaced(rect, other, space) for other in drawing.on(rect.layer) if other.net != rect.net)
-
-
-def straps(rules, drawing, columns, rails, height):
-    """One li1 strap over each licon column; rail columns run on to their rail."""
-    ground, power = rails
-    end = rules.nm("li.5")
-    result = []
-    for column in columns:
-        y0, y1 = column.cuts[0] - end, column.cuts[1] + end
-        if column.net == ground:
-            y0 = 0
-        elif column.net == power:
-            y1 = height
-        result.append(drawing.add("li1.drawing", column.x, y0, column.x + rules.nm("licon.3"), y1, column.net))
-    return result
-
-
-def channel(rules, drawing, strap_list, rails):
-    """Join the straps of each signal net through horizontal li1 tracks between the rows.
-
-    Returns the floor and ceiling of the channel, the nearest strap ends below and above it.
-    """
-    if not strap_list:
-        raise RoutingError("no diffusion strap to route")
-    space, width = rules.nm("li.3"), rules.nm("li.1")
-    signal = defaultdict(list)
-    for strap in strap_list:
-        if strap.net not in rails:
-            signal[strap.net].append(strap)
-    row_split = (min(s.y1 for s in strap_list) + max(s.y0 for s in strap_list)) // 2
-    lower = max(s.y1 for s in strap_list if s.y1 <= row_split)
-    upper = min(s.y0 for s in strap_list if s.y0 >= row_split)
-    bottom = lower + space
-    tracks = []  # per track, the spans taken
-    added = []
-    for net in sorted(signal, key=lambda name: min(s.x0 for s in signal[name])):
-        pieces = signal[net]
-        columns = sorted({(s.x0, s.x1) for s in pieces})
-        low, high = min(s.y0 for s in pieces), max(s.y1 for s in pieces)
-        if len(columns) == 1 and low < row_split < high:
-            added.append(drawing.add("li1.drawing", columns[0][0], low, columns[0][1], high, net))
-            continue
-        if len(columns) == 1:
-            continue
-        left, right = columns[0][0], columns[-1][1]
-        for index in range(len(tracks) + 1):
-            if index == len(tracks):
-                tracks.append([])
-            if all(right + space <= start or end + space <= left for start, end in tracks[index]):
-                break
-        tracks[index].append((left, right))
-        y0 = bottom + index * (width + space)
-        bar = drawing.add("li1.drawing", left, y0, right, y0 + width, net)
-        added.append(bar)
-        if bar.y1 + space > upper:
-            raise RoutingError(f"channel between the rows is full at net {net}")
-        for start, end in columns:
-            low_piece = [s for s in pieces if s.x0 == start and s.y1 <= row_split]
-            high_piece = [s for s in pieces if s.x0 == start and s.y0 >= row_split]
-            if low_piece:
-                added.append(drawing.add("li1.drawing", start, low_piece[0].y1, end, bar.y0, net))
-            if high_piece:
-                added.append(drawing.add("li1.drawing", start, bar.y1, end, high_piece[0].y0, net))
-    for piece in added:
-        for shape in drawing.on("li1.drawing"):
-            if shape.net != piece.net and not spaced(shape, piece, space):
-                raise RoutingError(f"channel wire of {piece.net} runs into {shape.net}")
-    return lower, upper
-
-
-def input_pad(rules, drawing, net, x, y, channel_low, gates, bar):
-    """Poly contact for an input at (x, y), its li1 pad down to the channel floor, and the poly bar to its gates.
-
-    The bar is as tall as the pad, so that no notch is left between the pad and the first gate.
-    """
-    if not gates:
-        raise RoutingError(f"input {net} drives no gate")
-    size = rules.nm("licon.3")
-    pad = poly_contact(rules, drawing, x, y, net)
-    end = rules.nm("li.5")
-    li = drawing.add("li1.drawing", x, min(channel_low, y - end), x + size, y + size + end, net)
-    right = max(gate.x1 for gate in gates)
-    if right <= pad.x1:
-        raise RoutingError(f"input {net} has no gate to the right of its pad")
-    drawing.add("poly.drawing", pad.x0, bar[0], right, bar[1], net)
-    return li
 
 
 def track_patch(rules, drawing, net, tracks_x, tracks_y):
@@ -129,6 +44,23 @@ def track_patch(rules, drawing, net, tracks_x, tracks_y):
             drawing.add("li1.drawing", x0, y - half, x1, y + half, net)
             return (x, y)
     return None
+
+
+def stretch_pin(rules, drawing, net, tracks_y):
+    """Stretch each li1 rectangle of a pin up and down to hold the via pad on the next track row, where li.3 allows.
+
+    A pin that spans two track rows gives the block's router crossings to choose from, and
+    room for the points that it takes between the tracks.
+    """
+    half = rules.nm("ct.1_a") // 2
+    space = rules.nm("li.3")
+    for piece in list(drawing.on("li1.drawing", net)):
+        below = [y for y in tracks_y if y + half < piece.y0]
+        above = [y for y in tracks_y if y - half > piece.y1]
+        for trial in ([Rect("li1.drawing", piece.x0, below[-1] - half, piece.x1, piece.y0, net)] if below else []) + \
+                     ([Rect("li1.drawing", piece.x0, piece.y1, piece.x1, above[0] + half, net)] if above else []):
+            if clear_of(drawing, trial, space):
+                drawing.add(trial.layer, trial.x0, trial.y0, trial.x1, trial.y1, net)
 
 
 def maximal_rectangles(boxes):
@@ -229,3 +161,454 @@ def pad_access(rules, drawing, net, tracks_x, tracks_y, width):
             drawing.add("li1.drawing", *min(choices)[1], net)
         else:
             refused.append((x, y))
+
+
+# IN-CELL ROUTING
+
+LAYER_SHAPES = {"li1": "li1.drawing", "met1": "met1.drawing"}
+PASSES = 40            # negotiation passes before the conflicts are reported
+PRESENT_START = 0.5    # weight of a node that another net uses, on the first pass
+PRESENT_GROWTH = 1.5   # and its growth from pass to pass
+NODE_COST = 400        # nm of li1 that a node's history and sharing are scaled to
+
+# Cost per nm of a step. met1 across the rows costs three times its length, so that met1 runs
+# along the rows and li1 takes the way between them.
+STEP_COST = {("li1", "y"): 1.0, ("li1", "x"): 1.0, ("met1", "x"): 1.0, ("met1", "y"): 3.0}
+VIA_COST = 2000     # nm of li1 that a via is worth
+
+
+class Index:
+    """Rectangles of one layer, binned by x for spacing queries."""
+
+    BIN = 1000
+
+    def __init__(self, rects=()):
+        self.bins = {}
+        for rect in rects:
+            self.add(rect)
+
+    def add(self, rect):
+        for key in range(rect.x0 // self.BIN - 1, rect.x1 // self.BIN + 2):
+            self.bins.setdefault(key, []).append(rect)
+
+    def near(self, rect):
+        seen = {}
+        for key in range(rect.x0 // self.BIN, rect.x1 // self.BIN + 1):
+            for other in self.bins.get(key, ()):
+                seen[id(other)] = other
+        return seen.values()
+
+    def clear(self, rect, space):
+        """True when rect keeps space from every rectangle of another net."""
+        return all(other.net == rect.net or spaced(rect, other, space) for other in self.near(rect))
+
+    def clean(self, rect, space, extra=(), width=0, grid=5):
+        """True when rect keeps space from other nets, and every gap under space to its own net can be closed.
+
+        A gap that faces the other shape along an edge is closed later by a bridge, which must then
+        keep space from other nets too; a gap at a corner must already be filled. extra holds shapes
+        of the net that are not in the index yet, such as the last step of a path.
+        """
+        own = None
+        for other in self.near(rect):
+            if spaced(rect, other, space) or (other.net == rect.net and touching(rect, other)):
+                continue
+            if other.net != rect.net:
+                return False
+            box = (rect.x0, rect.y0, rect.x1, rect.y1)
+            gap = _gap(box, (other.x0, other.y0, other.x1, other.y1))
+            overlap_x = min(rect.x1, other.x1) > max(rect.x0, other.x0)
+            overlap_y = min(rect.y1, other.y1) > max(rect.y0, other.y0)
+            if overlap_x or overlap_y:
+                bridge = _bridge(rect, other, width, grid)
+                if self.clear(bridge, space):
+                    continue
+            if own is None:
+                own = [(r.x0, r.y0, r.x1, r.y1) for r in list(self.near(rect)) + list(extra) if r.net == rect.net]
+                own.append(box)
+            if gap is None or not (gap[2] > gap[0] and gap[3] > gap[1] and covered(gap, own)):
+                return False
+        return True
+
+
+def touching(first, second):
+    """True when two rectangles overlap or share a stretch of edge."""
+    overlap_x = min(first.x1, second.x1) - max(first.x0, second.x0)
+    overlap_y = min(first.y1, second.y1) - max(first.y0, second.y0)
+    return overlap_x >= 0 and overlap_y >= 0 and (overlap_x > 0 or overlap_y > 0)
+
+
+class Router:
+    """A negotiated shortest-path router on li1 and met1 over a grid of half-step columns and li.1 rows.
+
+    Nets are routed one at a time against the fixed shapes and against their own wires. Where
+    the wires of two nets come too close, both pay for the grid nodes they share on the next
+    pass, and the pay grows from pass to pass until no two nets conflict. Every node is judged
+    on the real rectangles, not on the grid.
+    """
+
+    def __init__(self, rules, drawing, xs, ys):
+        self.rules = rules
+        self.drawing = drawing
+        self.xs, self.ys = xs, ys
+        self.half = {"li1": rules.nm("li.1") // 2, "met1": rules.nm("m1.1") // 2}
+        self.space = {"li1": rules.nm("li.3"), "met1": rules.nm("m1.2"), "mcon": rules.nm("ct.2")}
+        self.width_of = {"li1": rules.nm("li.1"), "met1": rules.nm("m1.1")}
+        self.cut = rules.nm("ct.1_a")
+        self.metal_side, self.metal_end = rules.nm("791_m1.4"), rules.nm("m1.5")
+        self.width = None
+
+    # SHAPES
+    def node(self, layer, i, j, net):
+        x, y, half = self.xs[i], self.ys[j], self.half[layer]
+        return Rect(LAYER_SHAPES[layer], x - half, y - half, x + half, y + half, net)
+
+    def edge(self, layer, a, b, net):
+        (i0, j0), (i1, j1) = sorted((a, b))
+        half = self.half[layer]
+        return Rect(LAYER_SHAPES[layer], self.xs[i0] - half, self.ys[j0] - half,
+                    self.xs[i1] + half, self.ys[j1] + half, net)
+
+    def via_shapes(self, i, j, net, along_x=True):
+        x, y = self.xs[i], self.ys[j]
+        low, high = x - self.cut // 2, y - self.cut // 2
+        cut = Rect("mcon.drawing", low, high, low + self.cut, high + self.cut, net)
+        landing = Rect("li1.drawing", cut.x0, cut.y0, cut.x1, cut.y1, net)
+        ex, ey = (self.metal_end, self.metal_side) if along_x else (self.metal_side, self.metal_end)
+        metal = Rect("met1.drawing", cut.x0 - ex, cut.y0 - ey, cut.x1 + ex, cut.y1 + ey, net)
+        return [cut, landing, metal]
+
+    def via(self, index, i, j, net, extra=()):
+        """The via stack at a node, its met1 pad turned whichever way fits; None when neither does."""
+        for along_x in (True, False):
+            cut, landing, metal = self.via_shapes(i, j, net, along_x)
+            if not index["mcon"].clear_all(cut, self.space["mcon"]):
+                return None
+            if not index["li1"].clean(landing, self.space["li1"], extra, self.width_of["li1"], self.rules.grid):
+                return None
+            if (self.inside(metal) and
+                    index["met1"].clean(metal, self.space["met1"], extra, self.width_of["met1"], self.rules.grid)):
+                return [cut, landing, metal]
+        return None
+
+    def inside(self, rect):
+        margin = self.space["met1"] // 2 if rect.layer == "met1.drawing" else self.space["li1"] // 2
+        return rect.x0 >= margin and rect.x1 <= self.width - margin
+
+    # NEGOTIATION
+    def route(self, nets, width):
+        """Route every net of nets (net -> list of terminal li1 rectangles) and draw the wires."""
+        self.width = width
+        fixed = list(self.drawing.rects)
+        self.fixed = {"li1": [r for r in fixed if r.layer == "li1.drawing"],
+                      "met1": [r for r in fixed if r.layer == "met1.drawing"],
+                      "mcon": [r for r in fixed if r.layer == "mcon.drawing"]}
+        names = sorted(nets, key=lambda net: (max(r.x1 for r in nets[net]) - min(r.x0 for r in nets[net]), net))
+        history = defaultdict(float)
+        present = PRESENT_START
+        routes, footprints = {}, {}
+        occupancy = defaultdict(int)
+        conflicts = {}
+        for attempt in range(PASSES):
+            for net in names:
+                for key in footprints.pop(net, ()):
+                    occupancy[key] -= 1
+                found = self.route_net(net, nets[net], occupancy, history, present)
+                if found is None:
+                    raise RoutingError(f"net {net} cannot be routed in the cell")
+                routes[net] = found
+                footprints[net] = self.footprint(found[1])
+                for key in footprints[net]:
+                    occupancy[key] += 1
+            conflicts = {}
+            for net, (used, _) in routes.items():
+                for key in used:
+                    others = occupancy[key] - (key in footprints[net])
+                    if others > 0:
+                        conflicts.setdefault(net, set()).add(key)
+            if not conflicts:
+                for net in names:
+                    for shape in routes[net][1]:
+                        self.drawing.add(shape.layer, shape.x0, shape.y0, shape.x1, shape.y1, shape.net)
+                return
+            for keys in conflicts.values():
+                for key in keys:
+                    history[key] += 1
+            present *= PRESENT_GROWTH
+        worst = sorted(conflicts, key=lambda net: (-len(conflicts[net]), net))
+        raise RoutingError(f"net {worst[0]} cannot be routed in the cell: it still crosses "
+                           f"{', '.join(worst[1:4]) or 'another net'} after {PASSES} passes")
+
+    def footprint(self, shapes):
+        """Grid keys that another net may not use next to these shapes: node squares per layer and via stacks."""
+        keys = set()
+        reach = max(self.space.values()) + self.metal_end + self.cut
+        for shape in shapes:
+            layer = {"li1.drawing": "li1", "met1.drawing": "met1", "mcon.drawing": "mcon"}[shape.layer]
+            for i in self.columns_near(shape.x0 - reach, shape.x1 + reach):
+                for j in self.rows_near(shape.y0 - reach, shape.y1 + reach):
+                    if layer in ("li1", "met1") and not spaced(self.node(layer, i, j, None), shape, self.space[layer]):
+                        keys.add((layer, i, j))
+                    stack = self.via_shapes(i, j, None)
+                    for piece in stack:
+                        if piece.layer == shape.layer and not spaced(piece, shape, self.space[layer]):
+                            keys.add(("via", i, j))
+        return keys
+
+    def columns_near(self, low, high):
+        return [i for i, x in enumerate(self.xs) if low <= x <= high]
+
+    def rows_near(self, low, high):
+        return [j for j, y in enumerate(self.ys) if low <= y <= high]
+
+    # ONE NET
+    def route_net(self, net, terminals, occupancy, history, present):
+        """(grid keys used, shapes) of one net, or None when no terminal to start from gives a route."""
+        for start in range(len(terminals)):
+            found = self.route_from(net, terminals[start:] + terminals[:start], occupancy, history, present)
+            if found is not None:
+                return found
+        return None
+
+    def route_from(self, net, terminals, occupancy, history, present):
+        index = {layer: Index(rects) for layer, rects in self.fixed.items()}
+        index["mcon"] = MconIndex(self.fixed["mcon"])
+        if len(terminals) < 2:
+            return set(), []
+        tree = set(self.access(index, net, terminals[0]))
+        if not tree:
+            return None
+        waiting = list(terminals[1:])
+        shapes, used = [], set()
+
+        def penalty(key):
+            return NODE_COST * ((1 + history[key]) * (1 + present * occupancy[key]) - 1)
+
+        while waiting:
+            goals = {}
+            for number, terminal in enumerate(waiting):
+                for state in self.access(index, net, terminal):
+                    goals.setdefault(state, number)
+            if not goals:
+                return None
+            hit = tree & set(goals)
+            path = [min(hit)] if hit else self.search(index, net, tree, goals, penalty)
+            if path is None:
+                return None
+            added = self.commit(index, net, path)
+            shapes += added
+            tree |= set(path)
+            used |= {state for state in path}
+            used |= {("via",) + first[1:] for first, second in zip(path, path[1:]) if first[0] != second[0]}
+            reached = {goals[state] for state in path if state in goals}
+            reached |= {number for number, terminal in enumerate(waiting)
+                        if any(touching(shape, terminal) or self.bridgeable(index, shape, terminal) for shape in added)}
+            waiting = [terminal for number, terminal in enumerate(waiting) if number not in reached]
+        return used, shapes
+
+    def bridgeable(self, index, shape, terminal):
+        """True when a li1 shape faces a terminal across a gap that bridge_gaps will close."""
+        if shape.layer != terminal.layer or spaced(shape, terminal, self.space["li1"]):
+            return False
+        overlap_x = min(shape.x1, terminal.x1) > max(shape.x0, terminal.x0)
+        overlap_y = min(shape.y1, terminal.y1) > max(shape.y0, terminal.y0)
+        if not (overlap_x or overlap_y):
+            return False
+        return index["li1"].clear(_bridge(shape, terminal, self.width_of["li1"], self.rules.grid), self.space["li1"])
+
+    def access(self, index, net, terminal):
+        """li1 nodes whose square overlaps the terminal and is legal for the net."""
+        nodes = []
+        half = self.half["li1"]
+        for i in self.columns_near(terminal.x0 - half + 1, terminal.x1 + half - 1):
+            for j in self.rows_near(terminal.y0 - half + 1, terminal.y1 + half - 1):
+                square = self.node("li1", i, j, net)
+                if index["li1"].clear(square, self.space["li1"]) and self.inside(square):
+                    nodes.append(("li1", i, j))
+        return nodes
+
+    def neighbours(self, index, net, state, previous):
+        layer, i, j = state
+        extra = [] if previous is None or previous[0] != layer else [self.edge(layer, previous[1:], state[1:], net)]
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            ni, nj = i + di, j + dj
+            if not (0 <= ni < len(self.xs) and 0 <= nj < len(self.ys)):
+                continue
+            rect = self.edge(layer, (i, j), (ni, nj), net)
+            if not self.inside(rect) or not index[layer].clean(rect, self.space[layer], extra,
+                                                               self.width_of[layer], self.rules.grid):
+                continue
+            length = abs(self.xs[ni] - self.xs[i]) + abs(self.ys[nj] - self.ys[j])
+            yield (layer, ni, nj), length * STEP_COST[layer, "x" if di else "y"], (layer, ni, nj)
+        other = "met1" if layer == "li1" else "li1"
+        if self.via(index, i, j, net, extra) is not None:
+            yield (other, i, j), VIA_COST, ("via", i, j)
+
+    def search(self, index, net, tree, goals, penalty):
+        distance = {state: 0 for state in tree}
+        before = {}
+        queue = [(0, state) for state in sorted(tree)]
+        heapq.heapify(queue)
+        while queue:
+            cost, state = heapq.heappop(queue)
+            if cost > distance.get(state, float("inf")):
+                continue
+            if state in goals and state not in tree:
+                path = [state]
+                while path[-1] in before:
+                    path.append(before[path[-1]])
+                return path[::-1]
+            for following, step, key in self.neighbours(index, net, state, before.get(state)):
+                total = cost + step + penalty(key) + (penalty(following) if key != following else 0)
+                if total < distance.get(following, float("inf")):
+                    distance[following] = total
+                    before[following] = state
+                    heapq.heappush(queue, (total, following))
+        return None
+
+    def commit(self, index, net, path):
+        shapes = [self.node(layer, i, j, net) for layer, i, j in path]
+        for first, second in zip(path, path[1:]):
+            if first[0] == second[0]:
+                shapes.append(self.edge(first[0], first[1:], second[1:], net))
+        for first, second in zip(path, path[1:]):
+            if first[0] != second[0]:
+                stack = self.via(index, first[1], first[2], net, shapes)
+                if stack is None:
+                    raise RoutingError(f"net {net}: via at ({self.xs[first[1]] / 1000}, {self.ys[first[2]] / 1000}) "
+                                       "no longer fits its own path")
+                shapes += stack
+        for shape in shapes:
+            layer = {"li1.drawing": "li1", "met1.drawing": "met1", "mcon.drawing": "mcon"}[shape.layer]
+            index[layer].add(shape)
+        return shapes
+
+
+class MconIndex(Index):
+    def clear_all(self, rect, space):
+        """True when rect keeps space from every other cut, of any net, or is the same cut."""
+        return all((other.x0, other.y0, other.x1, other.y1) == (rect.x0, rect.y0, rect.x1, rect.y1)
+                   or spaced(rect, other, space) for other in self.near(rect))
+
+
+def bridge_gaps(drawing, layers, spaces, widths, grid):
+    """Join same-net rectangles that come closer than the spacing without the gap between them being filled.
+
+    Returns the bridges added; a bridge that would come too close to another net raises
+    RoutingError naming both nets.
+    """
+    added = []
+    for layer in layers:
+        space = spaces[layer]
+        for _ in range(5):
+            rects = [rect for rect in drawing.on(layer) if rect.net is not None]
+            index = Index(rects)
+            piece = pieces(rects, index)
+            bridges = []
+            for rect in rects:
+                for other in index.near(rect):
+                    if other is rect or other.net != rect.net or id(other) < id(rect):
+                        continue
+                    if touching(rect, other) or spaced(rect, other, space):
+                        continue
+                    box, other_box = (rect.x0, rect.y0, rect.x1, rect.y1), (other.x0, other.y0, other.x1, other.y1)
+                    gap = _gap(box, other_box)
+                    facing = (min(rect.x1, other.x1) > max(rect.x0, other.x0)
+                              or min(rect.y1, other.y1) > max(rect.y0, other.y0))
+                    if not facing and piece[id(rect)] == piece[id(other)]:
+                        # Two parts of one piece that lie corner to corner flank a concave corner, not a gap.
+                        continue
+                    if gap is not None and gap[2] > gap[0] and gap[3] > gap[1]:
+                        own = [(r.x0, r.y0, r.x1, r.y1) for r in index.near(rect) if r.net == rect.net]
+                        if covered(gap, own):
+                            continue
+                    bridges.append(_bridge(rect, other, widths[layer], grid))
+            if not bridges:
+                break
+            for bridge in bridges:
+                blocked = [other for other in index.near(bridge)
+                           if other.net != bridge.net and not spaced(bridge, other, space)]
+                if blocked:
+                    raise RoutingError(f"{bridge.net} cannot close a gap on {layer} at ({bridge.x0 / 1000}, "
+                                       f"{bridge.y0 / 1000}) next to {blocked[0].net}")
+                added.append(drawing.add(bridge.layer, bridge.x0, bridge.y0, bridge.x1, bridge.y1, bridge.net))
+        else:
+            raise RoutingError(f"gaps on {layer} are still open after five passes")
+    return added
+
+
+def pieces(rects, index):
+    """The connected piece of each rectangle (by id), joining rectangles of one net that touch."""
+    parent = {id(rect): id(rect) for rect in rects}
+
+    def find(item):
+        while parent[item] != item:
+            parent[item] = parent[parent[item]]
+            item = parent[item]
+        return item
+
+    for rect in rects:
+        for other in index.near(rect):
+            if other.net == rect.net and id(other) in parent and touching(rect, other):
+                parent[find(id(rect))] = find(id(other))
+    return {key: find(key) for key in parent}
+
+
+def covers(outer, inner):
+    return outer.x0 <= inner.x0 and outer.y0 <= inner.y0 and inner.x1 <= outer.x1 and inner.y1 <= outer.y1
+
+
+def _bridge(first, second, width, grid):
+    """The rectangle, at least width on each side, that joins two nearby rectangles of one net across their gap."""
+    x0, x1 = sorted((max(first.x0, second.x0), min(first.x1, second.x1)))
+    y0, y1 = sorted((max(first.y0, second.y0), min(first.y1, second.y1)))
+    if x1 - x0 < width:
+        grow = -(-(width - (x1 - x0)) // (2 * grid)) * grid
+        x0, x1 = x0 - grow, x1 + grow
+    if y1 - y0 < width:
+        grow = -(-(width - (y1 - y0)) // (2 * grid)) * grid
+        y0, y1 = y0 - grow, y1 + grow
+    return Rect(first.layer, x0, y0, x1, y1, first.net)
+
+
+def check_nets(drawing, layers, spaces, terminals, areas=None):
+    """Raise RoutingError for two nets closer than their spacing, a net that is not one piece, or a
+    piece of metal under its layer's minimum area (areas: layer -> nm^2)."""
+    import gdstk
+
+    for layer, smallest in (areas or {}).items():
+        for net in {rect.net for rect in drawing.on(layer) if rect.net is not None}:
+            boxes = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in drawing.on(layer, net)]
+            for piece in gdstk.boolean(boxes, [], "or"):
+                if round(piece.area()) < round(smallest):
+                    x0, y0 = piece.bounding_box()[0]
+                    raise RoutingError(f"{net} has {piece.area() / 1e6:.4f} um^2 of {layer} at "
+                                       f"({x0 / 1000}, {y0 / 1000}), under the minimum area")
+    for layer in layers:
+        rects = [rect for rect in drawing.on(layer) if rect.net is not None]
+        index = Index(rects)
+        for rect in rects:
+            for other in index.near(rect):
+                if other.net != rect.net and other.net is not None and not spaced(rect, other, spaces[layer]):
+                    raise RoutingError(f"nets {rect.net} and {other.net} come within {spaces[layer]} nm on {layer}")
+    for net, pieces in terminals.items():
+        shapes = [rect for layer in layers for rect in drawing.on(layer, net)]
+        cuts = drawing.on("mcon.drawing", net)
+        parent = list(range(len(shapes)))
+
+        def find(item):
+            while parent[item] != item:
+                parent[item] = parent[parent[item]]
+                item = parent[item]
+            return item
+
+        for first in range(len(shapes)):
+            for second in range(first + 1, len(shapes)):
+                a, b = shapes[first], shapes[second]
+                same = a.layer == b.layer and touching(a, b)
+                through = a.layer != b.layer and any(touching(cut, a) and touching(cut, b) for cut in cuts)
+                if same or through:
+                    parent[find(first)] = find(second)
+        roots = {find(shapes.index(piece)) for piece in pieces if piece in shapes}
+        if len(roots) > 1:
+            raise RoutingError(f"net {net} is left in {len(roots)} pieces")

@@ -285,6 +285,7 @@ class MagicTech:
         self.lambda_nm = int(cif_words[0])
         self.drc_scale = int(drc[0][1])
         self.unit_nm = Fraction(self.lambda_nm, self.drc_scale)
+        self.cifoutput = sections["cifoutput"]
 
         # Rule statements
         self.rules = {}
@@ -485,6 +486,53 @@ def trace_models(values, models):
         trace.text = f"{MODEL_PREFIX}{device} smallest wmin at L = {length:g} is {narrowest.wmin:g}"
         if not same(trace.value, narrowest.wmin):
             trace.fault = mismatch(device, trace.value, narrowest.wmin, trace.where)
+    return traces
+
+
+# CIF OUTPUT
+
+NPC_LAYER = ["layer", "NPC", "pc"]
+CIF_BLOCKS = {"style", "layer", "templayer"}
+CIF_KEYS = {"npc_enclosure"}
+
+
+def npc_grow(tech):
+    """The first grow of the 'layer NPC pc' blocks, as (line, text, nm)."""
+    blocks = []
+    inside = False
+    for number, code in tech.cifoutput:
+        words = code.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] in CIF_BLOCKS:
+            inside = words == NPC_LAYER
+            if inside:
+                blocks.append([number, None])
+        elif inside and words[0] == "grow":
+            if len(words) != 2 or not words[1].isdigit():
+                raise TraceError(f"{place(tech.path, number)}: cannot read {code}")
+            blocks[-1][1] = (number, code, int(words[1]))
+            inside = False
+    if not blocks:
+        raise TraceError(f"{tech.path} has no 'layer NPC pc' block in its cifoutput section")
+    missing = [start for start, grow in blocks if grow is None]
+    if missing:
+        raise TraceError(f"{place(tech.path, missing[0])}: the 'layer NPC pc' block has no grow")
+    if len({grow[2] for _, grow in blocks}) != 1:
+        raise TraceError(f"{tech.path}: the 'layer NPC pc' blocks grow by different amounts")
+    return blocks[0][1]
+
+
+def trace_cif(values, tech):
+    # MagicTech holds the cifoutput scalefactor to nanometers, and cifoutput
+    # distances are in that unit.
+    number, code, grow = npc_grow(tech)
+    traces = []
+    for name, value in values.items():
+        trace = Trace("row", name, value, place(tech.path, number), f"layer NPC pc: {code}")
+        if not same(value, grow / NM_PER_UM):
+            trace.fault = mismatch(name, value, grow / NM_PER_UM, trace.where)
+        traces.append(trace)
     return traces
 
 
@@ -689,8 +737,11 @@ def trace(table=RULES_FILE, kit=None, pdk_root=None, pdk=KIT):
                 lambda: trace_magic(sections["magic"], MagicTech(kit.magic), KlayoutDeck(kit.klayout)))
     if sections["model"]:
         attempt("model", sections["model"], lambda: trace_models(sections["model"], ModelFiles(kit.models)))
-    site = {name: value for name, value in sections["row"].items() if name not in cell}
+    cif = {name: value for name, value in sections["row"].items() if name in CIF_KEYS}
+    site = {name: value for name, value in sections["row"].items() if name not in cell and name not in cif}
     attempt("row", site, lambda: trace_row(site, rules.grid / NM_PER_UM, kit))
+    if cif:
+        attempt("row", cif, lambda: trace_cif(cif, MagicTech(kit.magic)))
     if cell:
         attempt("row", cell, lambda: trace_cell(cell, cell_boxes(kit.gds), kit.gds))
 
