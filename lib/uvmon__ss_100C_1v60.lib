@@ -84,9 +84,9 @@ library ("uvmon__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0025216062;
-            rise_capacitance : 0.0025211562;
-            fall_capacitance : 0.0025220563;
+            capacitance : 0.0025809469;
+            rise_capacitance : 0.0025804000;
+            fall_capacitance : 0.0025814937;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -95,7 +95,7 @@ library ("uvmon__ss_100C_1v60") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.1800000000;
-            max_transition : 2.0620800000;
+            max_transition : 2.0621900000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -105,46 +105,46 @@ library ("uvmon__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0195930000, 0.0249453000, 0.0388973000, 0.0760187000, 0.1713280000, 0.4354470000, 1.1232700000", \
-                    "0.0247052000, 0.0300240000, 0.0440918000, 0.0813609000, 0.1767620000, 0.4409220000, 1.1287600000", \
-                    "0.0353577000, 0.0421995000, 0.0564342000, 0.0938075000, 0.1893360000, 0.4535690000, 1.1414400000", \
-                    "0.0485419000, 0.0598226000, 0.0819791000, 0.1219830000, 0.2175610000, 0.4818570000, 1.1697700000", \
-                    "0.0623157000, 0.0812138000, 0.1185960000, 0.1825230000, 0.2854670000, 0.5496640000, 1.2375000000", \
-                    "0.0682658000, 0.0981759000, 0.1592740000, 0.2662370000, 0.4284360000, 0.7072390000, 1.3946200000", \
-                    "0.0488143000, 0.0933252000, 0.1871310000, 0.3595690000, 0.6292400000, 1.0508100000, 1.7570400000");
+                    values("0.0198171000, 0.0251845000, 0.0391573000, 0.0762901000, 0.1716050000, 0.4357270000, 1.1235500000", \
+                    "0.0249126000, 0.0302512000, 0.0443387000, 0.0816269000, 0.1770360000, 0.4412000000, 1.1290400000", \
+                    "0.0356245000, 0.0424430000, 0.0566692000, 0.0940601000, 0.1896060000, 0.4538460000, 1.1417200000", \
+                    "0.0488901000, 0.0601322000, 0.0822427000, 0.1222220000, 0.2178210000, 0.4821280000, 1.1700500000", \
+                    "0.0627823000, 0.0816273000, 0.1189280000, 0.1827900000, 0.2857090000, 0.5499250000, 1.2377700000", \
+                    "0.0688826000, 0.0987183000, 0.1597110000, 0.2665750000, 0.4287020000, 0.7074860000, 1.3948900000", \
+                    "0.0496076000, 0.0940201000, 0.1877030000, 0.3600110000, 0.6295720000, 1.0510700000, 1.7572900000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0277356000, 0.0353959000, 0.0551502000, 0.1070180000, 0.2396150000, 0.6067540000, 1.5627400000", \
-                    "0.0319908000, 0.0397515000, 0.0598908000, 0.1122350000, 0.2451130000, 0.6123830000, 1.5684200000", \
-                    "0.0440144000, 0.0515439000, 0.0716944000, 0.1245070000, 0.2578510000, 0.6253800000, 1.5815200000", \
-                    "0.0649876000, 0.0764756000, 0.1001380000, 0.1528000000, 0.2865580000, 0.6544630000, 1.6108100000", \
-                    "0.0988612000, 0.1170400000, 0.1544750000, 0.2223850000, 0.3561410000, 0.7242880000, 1.6808300000", \
-                    "0.1531050000, 0.1812820000, 0.2398380000, 0.3468480000, 0.5196160000, 0.8870960000, 1.8433700000", \
-                    "0.2449650000, 0.2873810000, 0.3765030000, 0.5423210000, 0.8132840000, 1.2658400000, 2.2189900000");
+                    values("0.0280526000, 0.0357357000, 0.0555173000, 0.1074050000, 0.2400100000, 0.6071520000, 1.5631400000", \
+                    "0.0322843000, 0.0400651000, 0.0602362000, 0.1126110000, 0.2455030000, 0.6127800000, 1.5688200000", \
+                    "0.0442995000, 0.0518303000, 0.0720105000, 0.1248620000, 0.2582310000, 0.6257720000, 1.5819200000", \
+                    "0.0653444000, 0.0768048000, 0.1004260000, 0.1531260000, 0.2869190000, 0.6548470000, 1.6112000000", \
+                    "0.0993142000, 0.1174470000, 0.1548240000, 0.2226900000, 0.3564730000, 0.7246550000, 1.6812200000", \
+                    "0.1536850000, 0.1817980000, 0.2402700000, 0.3472040000, 0.5199220000, 0.8874350000, 1.8437400000", \
+                    "0.2457260000, 0.2880390000, 0.3770470000, 0.5427540000, 0.8136380000, 1.2661500000, 2.2193400000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0150884000, 0.0223508000, 0.0423114000, 0.0967317000, 0.2372930000, 0.6272230000, 1.6428500000", \
-                    "0.0152397000, 0.0223655000, 0.0423248000, 0.0967383000, 0.2372960000, 0.6272240000, 1.6428500000", \
-                    "0.0222847000, 0.0269023000, 0.0434931000, 0.0967688000, 0.2373090000, 0.6272290000, 1.6428500000", \
-                    "0.0367065000, 0.0436729000, 0.0576816000, 0.1006390000, 0.2373450000, 0.6272280000, 1.6428600000", \
-                    "0.0633509000, 0.0744119000, 0.0962877000, 0.1360770000, 0.2466070000, 0.6272750000, 1.6429000000", \
-                    "0.1078830000, 0.1270010000, 0.1640150000, 0.2261020000, 0.3268210000, 0.6425330000, 1.6430000000", \
-                    "0.1842820000, 0.2144160000, 0.2761830000, 0.3820790000, 0.5383360000, 0.8103000000, 1.6644900000");
+                    values("0.0151763000, 0.0224314000, 0.0423976000, 0.0968161000, 0.2373780000, 0.6273080000, 1.6429300000", \
+                    "0.0152829000, 0.0224584000, 0.0424073000, 0.0968235000, 0.2373800000, 0.6273090000, 1.6429400000", \
+                    "0.0222528000, 0.0269107000, 0.0435330000, 0.0968531000, 0.2373940000, 0.6273140000, 1.6429400000", \
+                    "0.0367603000, 0.0436759000, 0.0576739000, 0.1006670000, 0.2374320000, 0.6273110000, 1.6429500000", \
+                    "0.0634531000, 0.0745050000, 0.0963024000, 0.1360560000, 0.2466420000, 0.6273560000, 1.6429800000", \
+                    "0.1081300000, 0.1271610000, 0.1641070000, 0.2261230000, 0.3268110000, 0.6425830000, 1.6430900000", \
+                    "0.1846840000, 0.2147100000, 0.2763860000, 0.3821660000, 0.5383490000, 0.8102840000, 1.6645400000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0176894000, 0.0267913000, 0.0518377000, 0.1201670000, 0.2966940000, 0.7864150000, 2.0619800000", \
-                    "0.0177229000, 0.0268120000, 0.0518519000, 0.1201700000, 0.2966950000, 0.7864170000, 2.0619800000", \
-                    "0.0201282000, 0.0277840000, 0.0518837000, 0.1202050000, 0.2967020000, 0.7864190000, 2.0619800000", \
-                    "0.0328307000, 0.0403467000, 0.0583418000, 0.1203820000, 0.2967310000, 0.7864460000, 2.0619900000", \
-                    "0.0559390000, 0.0676061000, 0.0913217000, 0.1399020000, 0.2975370000, 0.7865160000, 2.0620200000", \
-                    "0.0963233000, 0.1146760000, 0.1516660000, 0.2181650000, 0.3432850000, 0.7870280000, 2.0620800000", \
-                    "0.1690730000, 0.1971720000, 0.2547060000, 0.3582460000, 0.5253750000, 0.8770300000, 2.0620600000");
+                    values("0.0177961000, 0.0268963000, 0.0519444000, 0.1202740000, 0.2968010000, 0.7865220000, 2.0620800000", \
+                    "0.0178421000, 0.0269038000, 0.0519597000, 0.1202760000, 0.2968010000, 0.7865250000, 2.0620800000", \
+                    "0.0201526000, 0.0278310000, 0.0519797000, 0.1203140000, 0.2968130000, 0.7865280000, 2.0620900000", \
+                    "0.0328879000, 0.0403903000, 0.0583959000, 0.1204680000, 0.2968320000, 0.7865540000, 2.0620900000", \
+                    "0.0560678000, 0.0677005000, 0.0913544000, 0.1399360000, 0.2976330000, 0.7866230000, 2.0621300000", \
+                    "0.0965446000, 0.1148180000, 0.1517520000, 0.2181920000, 0.3433180000, 0.7871320000, 2.0621900000", \
+                    "0.1694050000, 0.1974290000, 0.2548810000, 0.3583320000, 0.5254000000, 0.8770650000, 2.0621600000");
                 }
             }
             internal_power () {
@@ -152,24 +152,24 @@ library ("uvmon__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0057471342, 0.0058325901, 0.0059134378, 0.0059604770, 0.0059796749, 0.0059871891, 0.0059887739", \
-                    "0.0056125102, 0.0057076301, 0.0058288618, 0.0059177570, 0.0059606349, 0.0059791891, 0.0059743739", \
-                    "0.0055114061, 0.0055784300, 0.0057067017, 0.0058377569, 0.0059204748, 0.0059599890, 0.0059727738", \
-                    "0.0054984779, 0.0055296138, 0.0056060615, 0.0057390367, 0.0058548746, 0.0059199888, 0.0059503736", \
-                    "0.0056710055, 0.0056503653, 0.0056419170, 0.0056847962, 0.0057823941, 0.0058687883, 0.0059007732", \
-                    "0.0062810044, 0.0061928123, 0.0060576600, 0.0059142352, 0.0058452731, 0.0058687873, 0.0058671721", \
-                    "0.0079784900, 0.0077766499, 0.0074295936, 0.0069662328, 0.0065022307, 0.0061631849, 0.0060047698");
+                    values("0.0058431342, 0.0059323821, 0.0060168618, 0.0060659170, 0.0060859149, 0.0060927891, 0.0060959739", \
+                    "0.0057044782, 0.0058031821, 0.0059291978, 0.0060215970, 0.0060662349, 0.0060847891, 0.0060799739", \
+                    "0.0056001901, 0.0056695820, 0.0058025897, 0.0059388769, 0.0060247948, 0.0060655890, 0.0060799738", \
+                    "0.0055850219, 0.0056176778, 0.0056973735, 0.0058358367, 0.0059566346, 0.0060255888, 0.0060559736", \
+                    "0.0057560295, 0.0057362853, 0.0057298370, 0.0057766362, 0.0058798341, 0.0059711883, 0.0060063732", \
+                    "0.0063643964, 0.0062770683, 0.0061433080, 0.0060023952, 0.0059377531, 0.0059663873, 0.0059695721", \
+                    "0.0080597700, 0.0078590179, 0.0075134336, 0.0070518328, 0.0065905507, 0.0062559849, 0.0061039698");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("-0.0015322375, -0.0014101243, -0.0012722751, -0.0011849072, -0.0011469127, -0.0011326184, -0.0011298597", \
-                    "-0.0017839334, -0.0016405322, -0.0014309790, -0.0012646878, -0.0011807798, -0.0011450150, -0.0011343715", \
-                    "-0.0020124352, -0.0018958500, -0.0016690488, -0.0014154585, -0.0012529392, -0.0011751825, -0.0011465918", \
-                    "-0.0021292104, -0.0020655692, -0.0019057760, -0.0016340912, -0.0013834152, -0.0012319384, -0.0011694165", \
-                    "-0.0020546228, -0.0020502617, -0.0020021645, -0.0018438557, -0.0015798741, -0.0013419877, -0.0012183842", \
-                    "-0.0015428458, -0.0016245150, -0.0017309938, -0.0017886850, -0.0017021514, -0.0014799514, -0.0012979671", \
-                    "0.0000734981, -0.0001533857, -0.0005341293, -0.0009814542, -0.0013162325, -0.0014198710, -0.0013292915");
+                    values("-0.0015746183, -0.0014491291, -0.0013076511, -0.0012179712, -0.0011790183, -0.0011643416, -0.0011614405", \
+                    "-0.0018311814, -0.0016846602, -0.0014702174, -0.0012992334, -0.0012134518, -0.0011769334, -0.0011660227", \
+                    "-0.0020650752, -0.0019446660, -0.0017132728, -0.0014535369, -0.0012872464, -0.0012077617, -0.0011785070", \
+                    "-0.0021836904, -0.0021179212, -0.0019549280, -0.0016769872, -0.0014207848, -0.0012658280, -0.0012018485", \
+                    "-0.0021109588, -0.0021056537, -0.0020552685, -0.0018923997, -0.0016220741, -0.0013784901, -0.0012519618", \
+                    "-0.0016014074, -0.0016821150, -0.0017868818, -0.0018416770, -0.0017501034, -0.0015210282, -0.0013339687", \
+                    "0.0000121528, -0.0002134217, -0.0005923757, -0.0010374798, -0.0013689237, -0.0014667462, -0.0013694803");
                 }
             }
         }
@@ -208,9 +208,9 @@ library ("uvmon__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0097030000;
-            rise_capacitance : 0.0097012500;
-            fall_capacitance : 0.0097047500;
+            capacitance : 0.0096861875;
+            rise_capacitance : 0.0096844375;
+            fall_capacitance : 0.0096879375;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,7 +219,7 @@ library ("uvmon__ss_100C_1v60") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.7200000000;
-            max_transition : 2.0609200000;
+            max_transition : 2.0613700000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -229,46 +229,46 @@ library ("uvmon__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0188679000, 0.0242853000, 0.0382865000, 0.0754238000, 0.1707390000, 0.4348610000, 1.1226800000", \
-                    "0.0239780000, 0.0293565000, 0.0434679000, 0.0807654000, 0.1761720000, 0.4403350000, 1.1281800000", \
-                    "0.0343236000, 0.0414172000, 0.0558064000, 0.0932068000, 0.1887420000, 0.4529800000, 1.1408500000", \
-                    "0.0467956000, 0.0584992000, 0.0811171000, 0.1213800000, 0.2169610000, 0.4812670000, 1.1691900000", \
-                    "0.0593560000, 0.0789424000, 0.1170930000, 0.1816630000, 0.2848640000, 0.5490730000, 1.2369100000", \
-                    "0.0636544000, 0.0944939000, 0.1567410000, 0.2647420000, 0.4276060000, 0.7066360000, 1.3940300000", \
-                    "0.0420310000, 0.0877543000, 0.1831290000, 0.3570500000, 0.6278090000, 1.0500500000, 1.7564400000");
+                    values("0.0191307000, 0.0245206000, 0.0385061000, 0.0756378000, 0.1709510000, 0.4350720000, 1.1228900000", \
+                    "0.0242452000, 0.0295924000, 0.0436936000, 0.0809802000, 0.1763850000, 0.4405470000, 1.1283900000", \
+                    "0.0347034000, 0.0417038000, 0.0560293000, 0.0934241000, 0.1889560000, 0.4531930000, 1.1410700000", \
+                    "0.0474502000, 0.0589843000, 0.0814313000, 0.1215980000, 0.2171780000, 0.4814800000, 1.1694000000", \
+                    "0.0604507000, 0.0797786000, 0.1176460000, 0.1819760000, 0.2850820000, 0.5492870000, 1.2371300000", \
+                    "0.0653911000, 0.0958703000, 0.1576760000, 0.2652910000, 0.4279080000, 0.7068540000, 1.3942400000", \
+                    "0.0445797000, 0.0898386000, 0.1846030000, 0.3579720000, 0.6283290000, 1.0503300000, 1.7566600000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0268808000, 0.0346079000, 0.0544251000, 0.1063200000, 0.2389250000, 0.6060650000, 1.5620500000", \
-                    "0.0311214000, 0.0389321000, 0.0591409000, 0.1115270000, 0.2444170000, 0.6116920000, 1.5677300000", \
-                    "0.0430788000, 0.0507343000, 0.0709215000, 0.1237830000, 0.2571500000, 0.6246860000, 1.5808300000", \
-                    "0.0635022000, 0.0753006000, 0.0993362000, 0.1520570000, 0.2858460000, 0.6537660000, 1.6101100000", \
-                    "0.0964665000, 0.1151260000, 0.1531670000, 0.2215810000, 0.3554150000, 0.7235830000, 1.6801300000", \
-                    "0.1493300000, 0.1782540000, 0.2377070000, 0.3455260000, 0.5188360000, 0.8863780000, 1.8426700000", \
-                    "0.2392420000, 0.2827210000, 0.3731820000, 0.5401920000, 0.8120080000, 1.2651200000, 2.2182800000");
+                    values("0.0272506000, 0.0349466000, 0.0547337000, 0.1066160000, 0.2392180000, 0.6063570000, 1.5623400000", \
+                    "0.0314932000, 0.0392804000, 0.0594599000, 0.1118270000, 0.2447120000, 0.6119840000, 1.5680200000", \
+                    "0.0434805000, 0.0510798000, 0.0712498000, 0.1240890000, 0.2574460000, 0.6249790000, 1.5811200000", \
+                    "0.0641375000, 0.0758015000, 0.0996782000, 0.1523710000, 0.2861470000, 0.6540600000, 1.6104100000", \
+                    "0.0974878000, 0.1159410000, 0.1537220000, 0.2219200000, 0.3557210000, 0.7238800000, 1.6804300000", \
+                    "0.1509600000, 0.1795400000, 0.2386110000, 0.3460850000, 0.5191640000, 0.8866810000, 1.8429600000", \
+                    "0.2416960000, 0.2847060000, 0.3745880000, 0.5410930000, 0.8125470000, 1.2654200000, 2.2185800000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0141502000, 0.0214131000, 0.0413788000, 0.0958008000, 0.2363630000, 0.6262940000, 1.6419200000", \
-                    "0.0144093000, 0.0214404000, 0.0413787000, 0.0958047000, 0.2363640000, 0.6262960000, 1.6419200000", \
-                    "0.0218595000, 0.0262041000, 0.0426141000, 0.0958315000, 0.2363770000, 0.6262970000, 1.6419200000", \
-                    "0.0358547000, 0.0429432000, 0.0571325000, 0.0998138000, 0.2364070000, 0.6263100000, 1.6419300000", \
-                    "0.0618370000, 0.0733450000, 0.0955692000, 0.1355330000, 0.2457790000, 0.6263590000, 1.6419600000", \
-                    "0.1053790000, 0.1249920000, 0.1627400000, 0.2253120000, 0.3262210000, 0.6416840000, 1.6420600000", \
-                    "0.1804200000, 0.2112490000, 0.2740360000, 0.3808080000, 0.5375620000, 0.8096810000, 1.6636000000");
+                    values("0.0145226000, 0.0217863000, 0.0417530000, 0.0961738000, 0.2367360000, 0.6266670000, 1.6422900000", \
+                    "0.0147294000, 0.0218001000, 0.0417602000, 0.0961751000, 0.2367380000, 0.6266680000, 1.6422900000", \
+                    "0.0220321000, 0.0264989000, 0.0429770000, 0.0962092000, 0.2367520000, 0.6266710000, 1.6423000000", \
+                    "0.0362847000, 0.0432929000, 0.0573560000, 0.1001540000, 0.2367840000, 0.6266790000, 1.6423000000", \
+                    "0.0624982000, 0.0738708000, 0.0959127000, 0.1357770000, 0.2461200000, 0.6267270000, 1.6423400000", \
+                    "0.1065240000, 0.1258870000, 0.1633070000, 0.2256520000, 0.3264860000, 0.6420300000, 1.6424400000", \
+                    "0.1821470000, 0.2126840000, 0.2749840000, 0.3813780000, 0.5379150000, 0.8099500000, 1.6639600000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0165282000, 0.0256267000, 0.0506721000, 0.1189990000, 0.2955270000, 0.7852480000, 2.0608100000", \
-                    "0.0165766000, 0.0256339000, 0.0506869000, 0.1190040000, 0.2955280000, 0.7852510000, 2.0608100000", \
-                    "0.0192476000, 0.0267438000, 0.0507242000, 0.1190170000, 0.2955380000, 0.7852540000, 2.0608100000", \
-                    "0.0316450000, 0.0394142000, 0.0573918000, 0.1192260000, 0.2955760000, 0.7852730000, 2.0608200000", \
-                    "0.0540617000, 0.0661592000, 0.0902736000, 0.1389350000, 0.2963810000, 0.7853470000, 2.0608500000", \
-                    "0.0934221000, 0.1123870000, 0.1500790000, 0.2171560000, 0.3423310000, 0.7858630000, 2.0608900000", \
-                    "0.1645800000, 0.1936090000, 0.2521960000, 0.3566540000, 0.5243670000, 0.8760300000, 2.0609200000");
+                    values("0.0169924000, 0.0260941000, 0.0511396000, 0.1194680000, 0.2959950000, 0.7857160000, 2.0612800000", \
+                    "0.0170337000, 0.0261234000, 0.0511456000, 0.1194740000, 0.2959970000, 0.7857190000, 2.0612800000", \
+                    "0.0196049000, 0.0271711000, 0.0511966000, 0.1194970000, 0.2960020000, 0.7857210000, 2.0612800000", \
+                    "0.0320890000, 0.0397381000, 0.0577525000, 0.1196910000, 0.2960400000, 0.7857430000, 2.0612900000", \
+                    "0.0547778000, 0.0666805000, 0.0906820000, 0.1393160000, 0.2968380000, 0.7858160000, 2.0613200000", \
+                    "0.0945056000, 0.1132690000, 0.1506840000, 0.2175400000, 0.3426880000, 0.7863300000, 2.0613700000", \
+                    "0.1662820000, 0.1949510000, 0.2531300000, 0.3572520000, 0.5247490000, 0.8764230000, 2.0613700000");
                 }
             }
             internal_power () {
@@ -276,24 +276,24 @@ library ("uvmon__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0216348769, 0.0220351967, 0.0223982362, 0.0225988748, 0.0226799912, 0.0227103811, 0.0227199548", \
-                    "0.0210988768, 0.0215193567, 0.0220476761, 0.0224252747, 0.0226015911, 0.0226767810, 0.0226559548", \
-                    "0.0207183967, 0.0210057565, 0.0215473560, 0.0220982346, 0.0224383910, 0.0225983809, 0.0226559546", \
-                    "0.0207012764, 0.0208278362, 0.0211433557, 0.0216934343, 0.0221711906, 0.0224383805, 0.0225599543", \
-                    "0.0214270356, 0.0213359954, 0.0212959949, 0.0214708735, 0.0218735898, 0.0222287798, 0.0223679535", \
-                    "0.0239147138, 0.0235406336, 0.0229772731, 0.0223921517, 0.0221183880, 0.0222223780, 0.0222239517", \
-                    "0.0307809496, 0.0299332694, 0.0284987089, 0.0266147075, 0.0247471839, 0.0233903738, 0.0227679475");
+                    values("0.0220063969, 0.0223867167, 0.0227361562, 0.0229327948, 0.0230127912, 0.0230431811, 0.0230559548", \
+                    "0.0214705568, 0.0218774367, 0.0223905561, 0.0227607947, 0.0229359911, 0.0230079810, 0.0229919548", \
+                    "0.0210828767, 0.0213636765, 0.0218951960, 0.0224367946, 0.0227727910, 0.0229311809, 0.0229919546", \
+                    "0.0210547164, 0.0211804762, 0.0214923157, 0.0220356743, 0.0225087906, 0.0227727805, 0.0228959543", \
+                    "0.0217686356, 0.0216804754, 0.0216425549, 0.0218155135, 0.0222127898, 0.0225647798, 0.0226879535", \
+                    "0.0242399938, 0.0238735936, 0.0233179131, 0.0227358317, 0.0224607880, 0.0225615780, 0.0225599517", \
+                    "0.0310783896, 0.0302447894, 0.0288273489, 0.0269534275, 0.0250895839, 0.0237327738, 0.0231039475");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("-0.0059705212, -0.0054392846, -0.0048494237, -0.0044843647, -0.0043283902, -0.0042704193, -0.0042590295", \
-                    "-0.0069915095, -0.0063846888, -0.0055015640, -0.0048100890, -0.0044665625, -0.0043212795, -0.0042781138", \
-                    "-0.0078935648, -0.0074094482, -0.0064695713, -0.0054235683, -0.0047591778, -0.0044433509, -0.0043274971", \
-                    "-0.0083317695, -0.0080727569, -0.0074211840, -0.0063100450, -0.0052882625, -0.0046732835, -0.0044199898", \
-                    "-0.0080028274, -0.0079904547, -0.0077992499, -0.0071569909, -0.0060842004, -0.0051188374, -0.0046181037", \
-                    "-0.0059080327, -0.0062542841, -0.0066980392, -0.0069350762, -0.0065823657, -0.0056793548, -0.0049409730", \
-                    "0.0006377675, -0.0003082487, -0.0018748342, -0.0036938392, -0.0050407607, -0.0054486457, -0.0050739920");
+                    values("-0.0058739132, -0.0053622926, -0.0047897917, -0.0044315647, -0.0042770462, -0.0042196033, -0.0042083575", \
+                    "-0.0068897335, -0.0062982728, -0.0054348120, -0.0047549210, -0.0044146905, -0.0042703035, -0.0042273778", \
+                    "-0.0077992448, -0.0073218482, -0.0063962753, -0.0053640163, -0.0047056898, -0.0043918309, -0.0042765531", \
+                    "-0.0082494495, -0.0079923729, -0.0073462560, -0.0062455490, -0.0052318465, -0.0046206435, -0.0043686458", \
+                    "-0.0079346674, -0.0079198947, -0.0077280659, -0.0070894709, -0.0060237044, -0.0050640694, -0.0045658637", \
+                    "-0.0058609607, -0.0061984921, -0.0066342792, -0.0068684522, -0.0065183177, -0.0056210668, -0.0048869250", \
+                    "0.0006508459, -0.0002786631, -0.0018263382, -0.0036327992, -0.0049760887, -0.0053865657, -0.0050168400");
                 }
             }
         }

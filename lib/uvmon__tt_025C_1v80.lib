@@ -84,9 +84,9 @@ library ("uvmon__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0025588222;
-            rise_capacitance : 0.0025591611;
-            fall_capacitance : 0.0025584833;
+            capacitance : 0.0026184667;
+            rise_capacitance : 0.0026189333;
+            fall_capacitance : 0.0026180000;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -95,7 +95,7 @@ library ("uvmon__tt_025C_1v80") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.1800000000;
-            max_transition : 1.2945900000;
+            max_transition : 1.2946200000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -105,46 +105,46 @@ library ("uvmon__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0147464000, 0.0187658000, 0.0292313000, 0.0567931000, 0.1272710000, 0.3224050000, 0.8305000000", \
-                    "0.0199125000, 0.0237840000, 0.0342225000, 0.0619095000, 0.1325050000, 0.3277000000, 0.8358230000", \
-                    "0.0279682000, 0.0341222000, 0.0463512000, 0.0739629000, 0.1446520000, 0.3399420000, 0.8481110000", \
-                    "0.0380384000, 0.0478022000, 0.0672760000, 0.1015320000, 0.1720800000, 0.3673690000, 0.8755780000", \
-                    "0.0505710000, 0.0655236000, 0.0964595000, 0.1516250000, 0.2384010000, 0.4333060000, 0.9413300000", \
-                    "0.0653433000, 0.0868848000, 0.1328380000, 0.2193490000, 0.3584220000, 0.5871330000, 1.0942000000", \
-                    "0.0808828000, 0.1111730000, 0.1766630000, 0.3041780000, 0.5215700000, 0.8835600000, 1.4478600000");
+                    values("0.0148942000, 0.0189284000, 0.0294104000, 0.0569867000, 0.1274720000, 0.3226090000, 0.8307050000", \
+                    "0.0200525000, 0.0239274000, 0.0343895000, 0.0620939000, 0.1327010000, 0.3279020000, 0.8360270000", \
+                    "0.0281648000, 0.0343054000, 0.0465031000, 0.0741364000, 0.1448420000, 0.3401410000, 0.8483130000", \
+                    "0.0382870000, 0.0480302000, 0.0674675000, 0.1016920000, 0.1722560000, 0.3675610000, 0.8757780000", \
+                    "0.0508900000, 0.0658061000, 0.0966930000, 0.1518170000, 0.2385630000, 0.4334870000, 0.9415230000", \
+                    "0.0657384000, 0.0872310000, 0.1331300000, 0.2195850000, 0.3586060000, 0.5872960000, 1.0943800000", \
+                    "0.0813805000, 0.1116060000, 0.1770220000, 0.3044670000, 0.5218010000, 0.8837460000, 1.4480300000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0172865000, 0.0219347000, 0.0339092000, 0.0651837000, 0.1449390000, 0.3656570000, 0.9403320000", \
-                    "0.0214311000, 0.0260389000, 0.0381629000, 0.0697329000, 0.1496950000, 0.3705130000, 0.9452280000", \
-                    "0.0293582000, 0.0356920000, 0.0488163000, 0.0805070000, 0.1607370000, 0.3817360000, 0.9565290000", \
-                    "0.0393211000, 0.0489224000, 0.0688341000, 0.1055110000, 0.1857260000, 0.4068870000, 0.9817980000", \
-                    "0.0522090000, 0.0665544000, 0.0968022000, 0.1532330000, 0.2466670000, 0.4674410000, 1.0422900000", \
-                    "0.0678059000, 0.0886908000, 0.1330740000, 0.2178780000, 0.3607090000, 0.6094180000, 1.1830500000", \
-                    "0.0847177000, 0.1146080000, 0.1786280000, 0.3022110000, 0.5160160000, 0.8903500000, 1.5099000000");
+                    values("0.0174746000, 0.0221349000, 0.0341279000, 0.0654152000, 0.1451770000, 0.3658980000, 0.9405740000", \
+                    "0.0216044000, 0.0262255000, 0.0383675000, 0.0699561000, 0.1499290000, 0.3707510000, 0.9454690000", \
+                    "0.0295695000, 0.0358889000, 0.0490022000, 0.0807161000, 0.1609640000, 0.3819710000, 0.9567690000", \
+                    "0.0395708000, 0.0491496000, 0.0690399000, 0.1057030000, 0.1859410000, 0.4071180000, 0.9820350000", \
+                    "0.0525112000, 0.0668329000, 0.0970398000, 0.1534470000, 0.2468630000, 0.4676600000, 1.0425200000", \
+                    "0.0681860000, 0.0890304000, 0.1333600000, 0.2181180000, 0.3609220000, 0.6096180000, 1.1832700000", \
+                    "0.0852082000, 0.1150420000, 0.1789800000, 0.3024920000, 0.5162560000, 0.8905570000, 1.5101100000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0107636000, 0.0161982000, 0.0311395000, 0.0718614000, 0.1770330000, 0.4687850000, 1.2286900000", \
-                    "0.0122995000, 0.0167646000, 0.0311404000, 0.0718652000, 0.1770360000, 0.4687860000, 1.2286900000", \
-                    "0.0199566000, 0.0239677000, 0.0346460000, 0.0719097000, 0.1770500000, 0.4687910000, 1.2287000000", \
-                    "0.0316114000, 0.0380573000, 0.0512379000, 0.0805978000, 0.1772040000, 0.4688240000, 1.2287100000", \
-                    "0.0518219000, 0.0623186000, 0.0831720000, 0.1198350000, 0.1967130000, 0.4688540000, 1.2287800000", \
-                    "0.0871217000, 0.1025750000, 0.1355300000, 0.1944920000, 0.2868210000, 0.5059110000, 1.2289000000", \
-                    "0.1554300000, 0.1764090000, 0.2234760000, 0.3154260000, 0.4634230000, 0.7050140000, 1.2945900000");
+                    values("0.0108306000, 0.0162605000, 0.0312025000, 0.0719251000, 0.1770970000, 0.4688490000, 1.2287600000", \
+                    "0.0123243000, 0.0168087000, 0.0312126000, 0.0719255000, 0.1770990000, 0.4688490000, 1.2287600000", \
+                    "0.0199979000, 0.0239641000, 0.0346684000, 0.0719647000, 0.1771130000, 0.4688550000, 1.2287600000", \
+                    "0.0316686000, 0.0381240000, 0.0512779000, 0.0806162000, 0.1772620000, 0.4688870000, 1.2287700000", \
+                    "0.0519895000, 0.0624078000, 0.0832308000, 0.1198650000, 0.1967470000, 0.4689130000, 1.2288400000", \
+                    "0.0873254000, 0.1027430000, 0.1356370000, 0.1945500000, 0.2868410000, 0.5059440000, 1.2289700000", \
+                    "0.1556790000, 0.1766370000, 0.2236540000, 0.3155410000, 0.4634760000, 0.7050330000, 1.2946200000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0101200000, 0.0155215000, 0.0303982000, 0.0709852000, 0.1758440000, 0.4667500000, 1.2244600000", \
-                    "0.0107378000, 0.0156283000, 0.0304102000, 0.0709948000, 0.1758490000, 0.4667500000, 1.2244600000", \
-                    "0.0167587000, 0.0209352000, 0.0324815000, 0.0710545000, 0.1758650000, 0.4667600000, 1.2244600000", \
-                    "0.0270961000, 0.0335396000, 0.0467980000, 0.0773579000, 0.1758820000, 0.4667860000, 1.2244700000", \
-                    "0.0453618000, 0.0551543000, 0.0755057000, 0.1127650000, 0.1913410000, 0.4669220000, 1.2245500000", \
-                    "0.0790880000, 0.0932654000, 0.1231980000, 0.1797360000, 0.2738880000, 0.4962850000, 1.2246100000", \
-                    "0.1453200000, 0.1651400000, 0.2079220000, 0.2904950000, 0.4324390000, 0.6796220000, 1.2757800000");
+                    values("0.0101779000, 0.0155841000, 0.0304594000, 0.0710488000, 0.1759080000, 0.4668130000, 1.2245200000", \
+                    "0.0107664000, 0.0156681000, 0.0304706000, 0.0710555000, 0.1759110000, 0.4668140000, 1.2245200000", \
+                    "0.0168140000, 0.0209528000, 0.0325098000, 0.0711204000, 0.1759310000, 0.4668240000, 1.2245300000", \
+                    "0.0271689000, 0.0335817000, 0.0468224000, 0.0773897000, 0.1759410000, 0.4668520000, 1.2245400000", \
+                    "0.0454732000, 0.0552610000, 0.0755603000, 0.1127820000, 0.1913610000, 0.4669850000, 1.2246200000", \
+                    "0.0792451000, 0.0934124000, 0.1232880000, 0.1797970000, 0.2739030000, 0.4963180000, 1.2246700000", \
+                    "0.1455690000, 0.1653370000, 0.2080720000, 0.2905900000, 0.4324930000, 0.6796390000, 1.2758100000");
                 }
             }
             internal_power () {
@@ -152,24 +152,24 @@ library ("uvmon__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0070219079, 0.0071672939, 0.0073389599, 0.0074559599, 0.0075099598, 0.0075329996, 0.0075401991", \
-                    "0.0068567579, 0.0069738299, 0.0071666999, 0.0073533599, 0.0074611798, 0.0075113996, 0.0075167991", \
-                    "0.0068257079, 0.0068740559, 0.0069951599, 0.0071963999, 0.0073682998, 0.0074663996, 0.0075059991", \
-                    "0.0069977159, 0.0069844319, 0.0069958799, 0.0070885799, 0.0072514798, 0.0073853996, 0.0074609991", \
-                    "0.0076959539, 0.0075900599, 0.0074368799, 0.0072935999, 0.0072583198, 0.0073259996, 0.0073817991", \
-                    "0.0096791579, 0.0094266179, 0.0090037799, 0.0084529798, 0.0079334998, 0.0075995996, 0.0074303990", \
-                    "0.0147659938, 0.0142910998, 0.0134071198, 0.0121345198, 0.0106781397, 0.0092375995, 0.0082457990");
+                    values("0.0071368559, 0.0072875339, 0.0074658599, 0.0075875399, 0.0076435198, 0.0076661996, 0.0076751991", \
+                    "0.0069670259, 0.0070879499, 0.0072876599, 0.0074813399, 0.0075932998, 0.0076445996, 0.0076517991", \
+                    "0.0069330239, 0.0069833519, 0.0071096399, 0.0073186199, 0.0074969998, 0.0075977996, 0.0076409991", \
+                    "0.0071030879, 0.0070910999, 0.0071053199, 0.0072039599, 0.0073747798, 0.0075149996, 0.0075941991", \
+                    "0.0077992919, 0.0076945319, 0.0075432599, 0.0074033999, 0.0073744198, 0.0074501996, 0.0075131991", \
+                    "0.0097798319, 0.0095287139, 0.0091078199, 0.0085595398, 0.0080441998, 0.0077165996, 0.0075545990", \
+                    "0.0148633018, 0.0143900998, 0.0135086398, 0.0122387398, 0.0107845197, 0.0093473995, 0.0083627990");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("-0.0021982071, -0.0020276223, -0.0018189471, -0.0016766373, -0.0016124379, -0.0015854243, -0.0015761698", \
-                    "-0.0025051676, -0.0023314328, -0.0020550776, -0.0018030776, -0.0016675406, -0.0016070740, -0.0015838317", \
-                    "-0.0027188066, -0.0026080538, -0.0023553326, -0.0020226566, -0.0017805093, -0.0016548934, -0.0016038843", \
-                    "-0.0027261481, -0.0026934613, -0.0025674781, -0.0022880281, -0.0019653902, -0.0017420325, -0.0016394372", \
-                    "-0.0022550781, -0.0023471493, -0.0024294261, -0.0023909601, -0.0021668182, -0.0018799763, -0.0017051344", \
-                    "-0.0004594625, -0.0007888331, -0.0012932477, -0.0017636453, -0.0019881912, -0.0019250354, -0.0017612220", \
-                    "0.0045106018, 0.0038783686, 0.0026766358, 0.0010527190, -0.0003104421, -0.0011734132, -0.0014915283");
+                    values("-0.0022536651, -0.0020790483, -0.0018649731, -0.0017189823, -0.0016532349, -0.0016256165, -0.0016161532", \
+                    "-0.0025659356, -0.0023887988, -0.0021060716, -0.0018480956, -0.0017095004, -0.0016477162, -0.0016239825", \
+                    "-0.0027834806, -0.0026706758, -0.0024124286, -0.0020723006, -0.0018250287, -0.0016965976, -0.0016444599", \
+                    "-0.0027944581, -0.0027594133, -0.0026301361, -0.0023442061, -0.0020143142, -0.0017857581, -0.0016808408", \
+                    "-0.0023265201, -0.0024169533, -0.0024965121, -0.0024534741, -0.0022220782, -0.0019276583, -0.0017483776", \
+                    "-0.0005353487, -0.0008626619, -0.0013640939, -0.0018308231, -0.0020501472, -0.0019789994, -0.0018081498", \
+                    "0.0044302678, 0.0038001946, 0.0026016838, 0.0009817954, -0.0003773715, -0.0012343684, -0.0015444087");
                 }
             }
         }
@@ -208,9 +208,9 @@ library ("uvmon__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0098520000;
-            rise_capacitance : 0.0098532222;
-            fall_capacitance : 0.0098507778;
+            capacitance : 0.0098351389;
+            rise_capacitance : 0.0098364444;
+            fall_capacitance : 0.0098338333;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,7 +219,7 @@ library ("uvmon__tt_025C_1v80") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.7200000000;
-            max_transition : 1.2940900000;
+            max_transition : 1.2943300000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -229,46 +229,46 @@ library ("uvmon__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0142859000, 0.0183433000, 0.0288422000, 0.0564232000, 0.1269080000, 0.3220430000, 0.8301390000", \
-                    "0.0194810000, 0.0233789000, 0.0338245000, 0.0615368000, 0.1321390000, 0.3273380000, 0.8354630000", \
-                    "0.0271567000, 0.0335098000, 0.0459633000, 0.0735792000, 0.1442820000, 0.3395790000, 0.8477500000", \
-                    "0.0367367000, 0.0467989000, 0.0666157000, 0.1011500000, 0.1717060000, 0.3670010000, 0.8752150000", \
-                    "0.0486138000, 0.0639564000, 0.0953619000, 0.1509700000, 0.2380240000, 0.4329320000, 0.9409670000", \
-                    "0.0625515000, 0.0846011000, 0.1311600000, 0.2182720000, 0.3577920000, 0.5867600000, 1.0938300000", \
-                    "0.0770336000, 0.1079300000, 0.1742310000, 0.3025210000, 0.5205390000, 0.8829800000, 1.4474900000");
+                    values("0.0144796000, 0.0185244000, 0.0290097000, 0.0565830000, 0.1270650000, 0.3222000000, 0.8302960000", \
+                    "0.0196683000, 0.0235541000, 0.0339966000, 0.0616982000, 0.1322980000, 0.3274950000, 0.8356190000", \
+                    "0.0275131000, 0.0337756000, 0.0461317000, 0.0737455000, 0.1444430000, 0.3397360000, 0.8479070000", \
+                    "0.0373037000, 0.0472337000, 0.0669015000, 0.1013160000, 0.1718680000, 0.3671610000, 0.8753720000", \
+                    "0.0494674000, 0.0646371000, 0.0958379000, 0.1512530000, 0.2381880000, 0.4330950000, 0.9411240000", \
+                    "0.0637779000, 0.0855970000, 0.1318880000, 0.2187370000, 0.3580640000, 0.5869220000, 1.0939900000", \
+                    "0.0787421000, 0.1093700000, 0.1752870000, 0.3032360000, 0.5209840000, 0.8832300000, 1.4476500000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0168443000, 0.0215260000, 0.0335361000, 0.0648279000, 0.1445880000, 0.3653080000, 0.9399830000", \
-                    "0.0209948000, 0.0256205000, 0.0377750000, 0.0693705000, 0.1493410000, 0.3701610000, 0.9448780000", \
-                    "0.0286701000, 0.0351542000, 0.0484244000, 0.0801356000, 0.1603790000, 0.3813830000, 0.9561780000", \
-                    "0.0382550000, 0.0480658000, 0.0682438000, 0.1051330000, 0.1853600000, 0.4065310000, 0.9814460000", \
-                    "0.0505789000, 0.0652182000, 0.0958565000, 0.1526300000, 0.2462940000, 0.4670780000, 1.0419300000", \
-                    "0.0653953000, 0.0867171000, 0.1316430000, 0.2169420000, 0.3601290000, 0.6090480000, 1.1826900000", \
-                    "0.0812521000, 0.1117230000, 0.1765200000, 0.3008060000, 0.5151050000, 0.8898200000, 1.5095400000");
+                    values("0.0170672000, 0.0217323000, 0.0337230000, 0.0650063000, 0.1447640000, 0.3654830000, 0.9401580000", \
+                    "0.0212143000, 0.0258282000, 0.0379687000, 0.0695515000, 0.1495180000, 0.3703370000, 0.9450530000", \
+                    "0.0290136000, 0.0354223000, 0.0486189000, 0.0803201000, 0.1605580000, 0.3815590000, 0.9563530000", \
+                    "0.0387843000, 0.0484965000, 0.0685380000, 0.1053200000, 0.1855420000, 0.4067080000, 0.9816220000", \
+                    "0.0513936000, 0.0658778000, 0.0963298000, 0.1529280000, 0.2464780000, 0.4672580000, 1.0421100000", \
+                    "0.0665917000, 0.0876868000, 0.1323470000, 0.2174030000, 0.3604150000, 0.6092310000, 1.1828600000", \
+                    "0.0829533000, 0.1131330000, 0.1775520000, 0.3014960000, 0.5155530000, 0.8900810000, 1.5097200000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0101572000, 0.0155912000, 0.0305356000, 0.0712609000, 0.1764330000, 0.4681850000, 1.2280900000", \
-                    "0.0118264000, 0.0162582000, 0.0305554000, 0.0712689000, 0.1764350000, 0.4681870000, 1.2280900000", \
-                    "0.0194090000, 0.0236875000, 0.0341554000, 0.0713262000, 0.1764520000, 0.4681880000, 1.2280900000", \
-                    "0.0308331000, 0.0374561000, 0.0507660000, 0.0801174000, 0.1766050000, 0.4682230000, 1.2281100000", \
-                    "0.0506374000, 0.0613838000, 0.0825197000, 0.1194130000, 0.1962440000, 0.4682680000, 1.2281800000", \
-                    "0.0854467000, 0.1011830000, 0.1345320000, 0.1938640000, 0.2864190000, 0.5054010000, 1.2283000000", \
-                    "0.1532830000, 0.1744540000, 0.2219420000, 0.3143950000, 0.4627960000, 0.7046380000, 1.2940900000");
+                    values("0.0104369000, 0.0158753000, 0.0308177000, 0.0715389000, 0.1767110000, 0.4684640000, 1.2283700000", \
+                    "0.0120583000, 0.0164944000, 0.0308272000, 0.0715470000, 0.1767150000, 0.4684650000, 1.2283700000", \
+                    "0.0197015000, 0.0238405000, 0.0343931000, 0.0715984000, 0.1767310000, 0.4684690000, 1.2283700000", \
+                    "0.0312660000, 0.0377174000, 0.0510089000, 0.0803501000, 0.1768840000, 0.4685020000, 1.2283900000", \
+                    "0.0512503000, 0.0618841000, 0.0828614000, 0.1196290000, 0.1964680000, 0.4685410000, 1.2284600000", \
+                    "0.0863097000, 0.1019150000, 0.1350520000, 0.1941890000, 0.2866250000, 0.5056440000, 1.2285800000", \
+                    "0.1544580000, 0.1754840000, 0.2227300000, 0.3149210000, 0.4631170000, 0.7048300000, 1.2943300000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0095276900, 0.0149272000, 0.0298040000, 0.0703926000, 0.1752510000, 0.4661560000, 1.2238600000", \
-                    "0.0102050000, 0.0150271000, 0.0298351000, 0.0704029000, 0.1752560000, 0.4661580000, 1.2238700000", \
-                    "0.0161103000, 0.0205215000, 0.0319758000, 0.0704463000, 0.1752610000, 0.4661650000, 1.2238700000", \
-                    "0.0261901000, 0.0328770000, 0.0463223000, 0.0768307000, 0.1753090000, 0.4661840000, 1.2238800000", \
-                    "0.0440219000, 0.0541440000, 0.0747659000, 0.1122980000, 0.1908470000, 0.4663290000, 1.2239500000", \
-                    "0.0772266000, 0.0917162000, 0.1221030000, 0.1789800000, 0.2734250000, 0.4957530000, 1.2240300000", \
-                    "0.1425960000, 0.1629420000, 0.2062660000, 0.2894080000, 0.4317250000, 0.6791780000, 1.2752600000");
+                    values("0.0098112000, 0.0152118000, 0.0300843000, 0.0706693000, 0.1755290000, 0.4664340000, 1.2241400000", \
+                    "0.0104650000, 0.0153165000, 0.0301076000, 0.0706815000, 0.1755340000, 0.4664350000, 1.2241400000", \
+                    "0.0164071000, 0.0207008000, 0.0322116000, 0.0707329000, 0.1755450000, 0.4664440000, 1.2241500000", \
+                    "0.0265843000, 0.0331804000, 0.0465381000, 0.0770748000, 0.1755770000, 0.4664660000, 1.2241500000", \
+                    "0.0446354000, 0.0545889000, 0.0750969000, 0.1125060000, 0.1910740000, 0.4666070000, 1.2242300000", \
+                    "0.0780454000, 0.0923737000, 0.1225850000, 0.1793160000, 0.2736300000, 0.4959980000, 1.2243100000", \
+                    "0.1437570000, 0.1638900000, 0.2069890000, 0.2898820000, 0.4320410000, 0.6793760000, 1.2755000000");
                 }
             }
             internal_power () {
@@ -276,24 +276,24 @@ library ("uvmon__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0265546798, 0.0271954797, 0.0279399597, 0.0284349596, 0.0286577993, 0.0287513985, 0.0287819964", \
-                    "0.0259306198, 0.0264216597, 0.0272350797, 0.0280159196, 0.0284615993, 0.0286649985, 0.0286919964", \
-                    "0.0258481797, 0.0260470797, 0.0265427997, 0.0273760196, 0.0280835993, 0.0284831985, 0.0286559964", \
-                    "0.0265750197, 0.0265157997, 0.0265568397, 0.0269357395, 0.0276065993, 0.0281573985, 0.0284579964", \
-                    "0.0294229797, 0.0289765796, 0.0283411796, 0.0277583395, 0.0276227992, 0.0279089984, 0.0281339963", \
-                    "0.0374398195, 0.0363842995, 0.0346463995, 0.0324124193, 0.0303227991, 0.0289907983, 0.0283319962", \
-                    "0.0579011392, 0.0559405792, 0.0523238391, 0.0471688190, 0.0413117987, 0.0355355979, 0.0315719959");
+                    values("0.0270347398, 0.0276526797, 0.0283742997, 0.0288597596, 0.0290807993, 0.0291725985, 0.0292139964", \
+                    "0.0263975398, 0.0268802997, 0.0276767997, 0.0284444996, 0.0288845993, 0.0290861985, 0.0291059964", \
+                    "0.0262988997, 0.0264963597, 0.0269879397, 0.0278098196, 0.0285101993, 0.0289061985, 0.0290699964", \
+                    "0.0270120597, 0.0269549997, 0.0269980197, 0.0273736795, 0.0280367993, 0.0285821985, 0.0288899964", \
+                    "0.0298376997, 0.0294008396, 0.0287746196, 0.0281955595, 0.0280583992, 0.0283373984, 0.0285659963", \
+                    "0.0378185395, 0.0367824595, 0.0350647195, 0.0328433393, 0.0307583991, 0.0294245983, 0.0287459962", \
+                    "0.0582298192, 0.0562967992, 0.0527142591, 0.0475862390, 0.0417419987, 0.0359711979, 0.0320039959");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("-0.0085866382, -0.0078583270, -0.0069759083, -0.0063848424, -0.0061220546, -0.0060122973, -0.0059748111", \
-                    "-0.0098191422, -0.0090928650, -0.0079408783, -0.0069001904, -0.0063465406, -0.0061010093, -0.0060070031", \
-                    "-0.0106406142, -0.0101909790, -0.0091558123, -0.0077916284, -0.0068045386, -0.0062946953, -0.0060881531", \
-                    "-0.0106352042, -0.0105124311, -0.0100028103, -0.0088659664, -0.0075538686, -0.0066476293, -0.0062323051", \
-                    "-0.0086888963, -0.0090869891, -0.0094350683, -0.0092820684, -0.0083712807, -0.0072072094, -0.0064986112", \
-                    "-0.0013963046, -0.0027670652, -0.0048476265, -0.0067628266, -0.0076637928, -0.0073985335, -0.0067297153", \
-                    "0.0186223313, 0.0160241345, 0.0111227572, 0.0045417592, -0.0009471137, -0.0044012718, -0.0056613516");
+                    values("-0.0084612862, -0.0077563030, -0.0068977163, -0.0063171264, -0.0060570206, -0.0059479653, -0.0059106411", \
+                    "-0.0096938442, -0.0089831010, -0.0078538123, -0.0068287124, -0.0062802826, -0.0060362273, -0.0059427071", \
+                    "-0.0105356742, -0.0100867950, -0.0090630043, -0.0077145704, -0.0067357966, -0.0062291033, -0.0060235331", \
+                    "-0.0105461402, -0.0104192451, -0.0099118203, -0.0087835984, -0.0074810766, -0.0065803093, -0.0061670371", \
+                    "-0.0086315483, -0.0090148811, -0.0093529163, -0.0091986564, -0.0082937547, -0.0071367574, -0.0064319392", \
+                    "-0.0013931294, -0.0027378692, -0.0047873085, -0.0066853006, -0.0075838728, -0.0073236175, -0.0066603253", \
+                    "0.0185591513, 0.0159944525, 0.0111385972, 0.0045993952, -0.0008709521, -0.0043230258, -0.0055878036");
                 }
             }
         }

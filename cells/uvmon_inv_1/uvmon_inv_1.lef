@@ -14,7 +14,7 @@ MACRO uvmon_inv_1
     ANTENNAGATEAREA 0.241500 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.765 0.325 1.325 ;
+        RECT 0.145 0.765 0.345 1.615 ;
     END
   END A
   PIN VGND
@@ -57,7 +57,14 @@ MACRO uvmon_inv_1
     ANTENNADIFFAREA 0.277900 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.300 0.775 2.025 ;
+        RECT 0.605 0.300 0.775 0.630 ;
+        RECT 0.605 0.510 0.775 0.850 ;
+        RECT 0.605 0.680 0.775 1.020 ;
+        RECT 0.605 0.850 0.775 1.190 ;
+        RECT 0.605 1.020 0.775 1.360 ;
+        RECT 0.605 1.190 0.775 1.530 ;
+        RECT 0.605 1.360 0.775 1.700 ;
+        RECT 0.605 1.695 0.775 2.025 ;
     END
   END Y
   OBS

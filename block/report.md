@@ -8,12 +8,12 @@ platform's RC.
 | figure | value |
 |---|---|
 | clock period | 3.00 ns |
-| worst setup slack | 0.198 ns |
+| worst setup slack | 0.220 ns |
 | worst hold slack | 0.343 ns |
-| cell area, fill cells left out | 1241.2 um² |
-| core utilisation | 49.2% |
+| cell area, fill cells left out | 1253.7 um² |
+| core utilisation | 49.7% |
 | timing repair buffers | 11 (107.6 um²) |
-| flow time | 93 s |
+| flow time | 72 s |
 
 ## Cells in the final layout
 
@@ -26,14 +26,14 @@ platform's RC.
 | sky130_fd_sc_hd__and3_1 | 1 |
 | sky130_fd_sc_hd__buf_4 | 1 |
 | sky130_fd_sc_hd__clkbuf_4 | 3 |
+| sky130_fd_sc_hd__clkbuf_8 | 1 |
 | sky130_fd_sc_hd__clkdlybuf4s50_1 | 10 |
-| sky130_fd_sc_hd__dfxtp_1 | 25 |
-| sky130_fd_sc_hd__dfxtp_2 | 1 |
+| sky130_fd_sc_hd__dfxtp_1 | 26 |
 | sky130_fd_sc_hd__fa_1 | 2 |
-| sky130_fd_sc_hd__fill_1 | 62 |
-| sky130_fd_sc_hd__fill_2 | 53 |
-| sky130_fd_sc_hd__fill_4 | 66 |
-| sky130_fd_sc_hd__fill_8 | 74 |
+| sky130_fd_sc_hd__fill_1 | 52 |
+| sky130_fd_sc_hd__fill_2 | 47 |
+| sky130_fd_sc_hd__fill_4 | 45 |
+| sky130_fd_sc_hd__fill_8 | 86 |
 | sky130_fd_sc_hd__ha_1 | 5 |
 | sky130_fd_sc_hd__inv_1 | 9 |
 | sky130_fd_sc_hd__mux2_2 | 8 |
