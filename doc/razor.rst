@@ -243,8 +243,35 @@ hold padding must provide. The detection window is the high phase less the shado
 Width
 -----
 
-The 36 nfet and 37 pfet fingers pair into about 37 gate columns, one unithd site each, and we
-expect about a dozen diffusion breaks between unrelated nets. The estimate is 45 to 50 sites
-(21 to 23 um, 56 to 63 um²), against 16 sites (20.02 um²) for sky130_fd_sc_hd__dfxtp_1 and
-about 43.8 um² for a Razor flop built from kit cells. The layout will settle it. The doubled
-devices of the sizing cost about a dozen fingers.
+The flop has no layout yet. Its placement stands in ``tests/cases/generator/razor`` rather
+than in the cell's folder, because a recipe there is built by ``make layout`` and the router
+does not finish it.
+
+- The order keeps each latch together: inverter, keeper input, then the clocked pair whose
+  nfet and pfet share one clock net (the transmission-gate nfet beside the keeper pfet, and
+  the keeper nfet beside the transmission-gate pfet). No column is split. Each latch breaks
+  its p row once, between its keeper input and its clocked pair.
+- The blocks run shadow latch, D inverter, master latch, clock inverters, slave latch, Q
+  driver and sbb, hbb, comparison, error latch, ERR driver. Only hb, clkn and clkp cross
+  most of the cell.
+- The 36 nfets and 37 pfets take 39 columns and 26 pads in 125 half-steps, 60 sites
+  (27.6 um, 75.1 um²) before routing.
+
+The router's negotiation does not settle on this placement. After 40 passes clkn, clkp, hb
+and the nets beside them still cross (``tests/test_razor_layout.py`` keeps the case as an
+expected failure). Without clkn, clkp and hb the other 26 nets route. The cause is the
+capacity at the pads. At a column that carries a pad, li1 cannot pass: the pad's li1 fills
+the channel, and in the diffusion rows the straps of the neighbouring contact columns stand
+0.045 um from the column. Every net that crosses such a column must do it on met1, which has
+five tracks between the rails on the router's grid, and the pad's own via takes part of one.
+The placement has 26 pads, and 10 of its 39 gate columns have six or seven nets crossing
+them. Other runs tried while the router was built did not settle either: a router grid of
+0.14 um rows (seven met1 tracks), a third li1 track from single-cut straps, other step and
+via costs, slower growth of the sharing cost over 60 passes, and the long nets routed first
+on met1 over the rows (their pad stubs then wall the cell off). None of these is kept.
+
+For scale, sky130_fd_sc_hd__dfxtp_1 is 16 sites (20.02 um²). A Razor flop made of kit cells,
+dfxtp_1 for the main flop, dlxtp_1 for the shadow latch and xor2_1 for the comparison, is 35
+sites (43.79 um²), and 47 sites (58.81 um²) with dlxtn_1 as the error latch. The placement
+above is 1.28 times the latter. No extracted figures of the window or of CLK-to-Q exist yet,
+so the window rows still stand on the schematic only.

@@ -10,7 +10,7 @@ recipe, with our own device primitives, channel router and design-rule table.
 | uvmon_inv_1 | Y = !A, symmetric unit stage | 3 sites | built |
 | uvmon_inv_4 | Y = !A, four unit stages | 9 sites | built |
 | uvmon_clkbuf_16 | tapered clock buffer, F = 64 | | planned |
-| uvmon_razordff_1 | flop with shadow latch and ERR (doc/razor.rst) | about 45 to 50 sites (estimate) | schematic, window bench and functional model |
+| uvmon_razordff_1 | flop with shadow latch and ERR (doc/razor.rst) | 60 sites placed, not routed | schematic, window bench, functional model and placement |
 | uvmon_canarydff_1 | flop with canary flop and ERR | | planned |
 
 What is not built or not met yet is listed, with its reason, in `signoff/pending`.
@@ -68,7 +68,7 @@ missing. Python packages (gdstk, pytest) come from PyPI through
 | `cells/NAME/` | schematic (`NAME.cdl`), recipe (`NAME.py`, with the cell's function), generated Verilog model, LEF and datasheet (`NAME.md` with its plots) |
 | `block/` | the routed block: RTL, SDC, the flow's `config.mk`, its hooks and the generated `report.md` |
 | `lib/` | generated Liberty, one library a corner (`uvmon__tt_025C_1v80.lib`, `uvmon__ss_100C_1v60.lib`) |
-| `uvmon/` | generator (rule table and layer map, devices, placer, router, row frame, antenna areas, cell builder), characteriser with its index grids, Liberty and Verilog writers, comparison with the kit's cells, flop timing bench, datasheet writer with its SVG plots, the block's model and report |
+| `uvmon/` | generator (rule table and layer map, devices, placer, rows with their pads, router, row frame, antenna areas, cell builder), characteriser with its index grids, Liberty and Verilog writers, comparison with the kit's cells, flop timing bench, datasheet writer with its SVG plots, the block's model and report |
 | `scripts/` | build-step timer, the block's flow run, and the OpenROAD pin access count (`pin_access.py`) |
 | `benches/` | ngspice decks that sign-off runs on the extracted netlists (on the schematic for a cell with no layout yet), and the window bench's counting script |
 | `signoff/` | sign-off configuration, the locked limits file, the pending list |
