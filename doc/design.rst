@@ -67,18 +67,84 @@ Generator
    is not closed by ``.ENDS`` or is defined twice is refused, as is any device that is
    unknown, off the 0.005 um grid in width or length, or has no model at its drawn size, and
    any missing rule.
-#. Place the gate columns in the recipe's order, each device sharing diffusion with the one
-   to its left in the same row.
-#. Add licon columns, pushed towards the rail in rail columns and kept clear of the rail
-   li1 in signal columns, and the gate poly.
-#. Route on li1: straps over the licon columns, rail drops, one channel track between the
-   rows for each signal net with more than one column, and the input pad (a poly contact
-   inside the npc band) at the left end.
-#. Round the width up to whole sites, then add the rails, wells, implants, hvtp band and
+#. Place the devices in gate columns (``uvmon/placer.py``).
+#. Draw the diffusion, the licon columns with their li1 straps and the gate poly, then place
+   one poly pad for each group of gates (``uvmon/rows.py``).
+#. Round the width up to whole sites, then add the rails, wells, implants, npc, hvtp band and
    markers.
-#. Grow the signal pins over their via pads (see LEF below) and add the pins.
+#. Route every signal net on li1 and met1 (``uvmon/router.py``).
+#. Stretch the input pins over the next track rows, grow the signal pins over their via
+   pads (see LEF below) and add the pins.
 #. Write the GDS into ``build/gds`` and the LEF into ``build/lef``. Nothing is written when a
    step fails. The GDS carries a fixed timestamp, so a rebuild gives the same bytes.
+
+Placement
+~~~~~~~~~
+
+A contacted gate column is licon.3 + gate_length + 2 licon.11 = 0.43 um wide, so contact and
+gate centres alternate every half-step of 0.215 um. Every x that the placer uses is a whole
+number of half-steps. The recipe's ``ORDER`` lists the columns from left to right, each an
+(nfet, pfet) pair with None where a row has no device. Without ``ORDER`` the placer tries 60
+greedy chains with a fixed seed and keeps the one of least width and wire span.
+
+- Each row is turned by a shortest path over the two turns of every device, so that it
+  breaks as seldom as the nets allow. A tie goes to the turn that ends the row on a rail, so
+  the output keeps the smaller diffusion.
+- Two devices of a row share diffusion when they stand in neighbouring columns, or with one
+  column between them that has no device in their row, and meet on one net.
+- A shared contact between devices of different widths stands next to the wider device, and
+  the narrower gate moves one half-step further. The wider device then keeps poly.7 of
+  diffusion and the narrower gate keeps poly.4 from the step.
+- Where a row breaks, its end contacts stand three half-steps apart, which leaves 0.395 um of
+  field against difftap.3 (0.27 um).
+- nfets stand on the bottom of their row and pfets hang from its top. A split column (nfet
+  and pfet gates on different nets) gets two poly lines that end between the rows.
+
+Gates and pads
+~~~~~~~~~~~~~~
+
+Neighbouring columns of one gate net form a group, joined by a poly bar between the rows.
+Each group, and each half of a split column, gets one pad: a licon with licon.8 of poly at
+its sides and licon.8a at top and bottom, li1 with li.5 ends, and npc grown by 0.1 um round
+the licon. Candidates stand on the group's gates, or one or two half-steps aside with a jog
+as tall as the pad, on the npc band's centre or on a row of the router. Those over a rail
+column are tried first, because a pad beside a signal column closes that column's way
+through the channel. A candidate is kept when it holds poly.2 to other poly, poly.4 from
+field poly to diffusion, licon.14 from its licon to diffusion and 0.235 um to p diffusion
+(Magic's licon.9 + psdm.5a), licon.4 from its npc to the diffusion licons, li.3 to other li1
+and to the rail li1, and half of poly.2 and of li.3 from the cell's edges. The two
+halves of a split column take pads on opposite sides of their gate, as far out as they fit,
+the nfet's pad low and the pfet's high, with jogs of poly.1a at the pads' far edges, so that
+the two poly lines keep poly.2 where they pass each other. The pad's li1 may take its li.5
+ends at the sides instead of top and bottom. When no candidate fits, the gap left of the
+group grows by a half-step, then the gap on its right, and the rows are drawn again. Gaps
+under npc.2 between npc shapes are filled.
+
+Routing
+~~~~~~~
+
+The router works on a grid of half-step columns and rows one li1 width (0.17 um) apart, on
+li1 and on met1. A node of li1 is a 0.17 um square, a node of met1 a 0.14 um square, and a
+via is an mcon with its li1 landing and a met1 pad of m1.5 at its ends and 791_m1.4 at its
+sides. Terminals are the li1 straps over the licon columns and the li1 of the pads. A step
+costs its length, three times its length for met1 in y, and a via costs 2 um, so that a net
+stays on li1 where it can and met1 runs along the rows. Every node, step and via
+is judged on the real rectangles against the fixed shapes, with li.3, m1.2 and ct.2, before
+it is taken.
+
+Nets are routed one at a time, each by a shortest-path search from its tree to its next
+terminal. Where the wires of two nets come closer than their spacing, both pay for the nodes
+they share on the next pass, and the pay grows by half from pass to pass (negotiated
+congestion). After 40 passes a net that still crosses another ends the build with an error
+that names it, and so does a net that cannot reach a terminal at all. A short is never
+drawn. A gap under the spacing within one net is bridged at the end, and the finished cell
+is checked once more for spacing between nets, one piece per net and the li.6 and m1.6
+areas. The cell grows by a site at a time, four times at most, before it gives up.
+
+In both inverters the input pad stands over the first rail column. uvmon_inv_1 is wired on
+li1 alone. uvmon_inv_4 joins the output contacts of each row on met1 over the row, which its
+LEF gives as met1 obstruction, and runs li1 up through the channel between the rows. The Razor
+flop does not route yet (see doc/razor.rst).
 
 Every value in the rule table is traced by ``python3 -m uvmon.trace`` to the kit: the
 KLayout decks, Magic's tech file, the model files, the unithd site and the kit's inv_1.
@@ -148,18 +214,19 @@ Cell                    Pin  Points  On crossing  Pad inside
 ======================  ===  ======  ===========  ==========
 sky130_fd_sc_hd__inv_1  A    16      0            16
 sky130_fd_sc_hd__inv_1  Y    6       0            6
-uvmon_inv_1             A    7       2            7
+uvmon_inv_1             A    3       3            3
 uvmon_inv_1             Y    5       5            5
-uvmon_inv_4             A    7       2            7
-uvmon_inv_4             Y    14      14           14
+uvmon_inv_4             A    3       3            3
+uvmon_inv_4             Y    7       7            7
 ======================  ===  ======  ===========  ==========
 
 The count alone says little about a pin. The kit's inv_1 covers no crossing, and all of its
-points lie off the tracks. Our Y pins cover 5 and 14 crossings and get exactly those points.
-Our A pins cover two crossings, and OpenROAD adds five points off the tracks to them. With
-the LEF of commit a977861, before the pins were grown, the same script found 5 points on A
-of both inverters with 1 pad inside, 5 points on Y of uvmon_inv_1 with 5 inside, and 13
-points on Y of uvmon_inv_4 with 5 inside.
+points lie off the tracks. Our pins get exactly the crossings that they cover, each with the
+pad inside. An input pin is stretched up and down over the next track row where li.3 allows,
+because OpenROAD otherwise takes points between the tracks whose pad hangs over the pad li1.
+With the LEF of commit bf10e45, drawn by the earlier channel router, the same script found 7
+points on A of both inverters and 5 and 14 on Y of uvmon_inv_1 and uvmon_inv_4, all with the
+pad inside. uvmon_inv_4 has fewer Y points because its output now runs on met1 over the n row.
 
 Characterisation
 ----------------

@@ -258,3 +258,99 @@ with 50 ps ramps and 10 fF on Q and ERR, and showed no fault. The cases run:
 
 Not run in the review: other corners, mismatch, extracted parasitics, other slews, several
 changes of D in one high phase and supply noise.
+
+Review of the placer and router
+-------------------------------
+
+The design of the multi-net placer, pad placer and router was given, with the requirements of
+the generator, to a reviewer that had no part in it, before the Razor flop was laid out. The
+reviewer took the rule values from Magic's sky130A.tech (with ``drc euclidean on``) and from
+sky130A_mr.drc, and checked the pad cases by a 5 nm scan over every jog with 0 to 5 half-steps
+of growth. It reported the faults below. The fixes went into the generator before it was used
+on the flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 27 9 20 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Devices of different widths that share a contact leave no legal diffusion step.
+     - MP4 (0.675 um), the dn contact, MP6 (0.42 um) at contacted pitch: poly.7 wants the step
+       at or beyond 0.80 um, poly.4 at or before 0.755 um.
+     - blocks the build
+     - The shared contact stands next to the wider device and the narrower gate moves one
+       half-step further (gates 0.645 um apart).
+     - ``tests/test_rows.py`` (a width change gives three half-steps and puts the contact next to the wider device). No library cell has a width step yet; see the note under the table for the DRC runs on the width_step case.
+   * - P2
+     - A split column beside a 0.675 um contact cannot get both pads with growth on the left
+       only.
+     - A transmission gate next to an inverter: the p pad must stay at or below 1.25 um, and
+       no left growth of 0 to 5 half-steps fits it.
+     - blocks the build
+     - The two halves of a split column take pads on opposite sides, as far out as they fit,
+       the nfet's low and the pfet's high, with jogs of poly.1a at the pads' far edges and pad
+       li1 that may take its li.5 ends at the sides. The gap left of the first column may grow
+       too.
+     - ``tests/test_rows.py`` (a lone split column gets both pads; the tgate case builds with
+       three poly lines and three poly contacts), and the DRC runs on the tgate case noted
+       under the table.
+   * - P3
+     - A jog of poly.1a width next to a pad leaves a poly slot.
+     - Pad one half-step left of its gate: a slot 0.005 um wide and 0.18 um tall against
+       poly.2.
+     - DRC
+     - Jogs and bars are as tall as the pad.
+     - signoff drc on both inverters, whose pad has a bar; the DRC runs under the table on the tgate case, whose pads have jogs.
+   * - P4
+     - Filling a gap within one net can leave a neck, and vias of one net come within ct.2.
+     - A node square beside its own n strap leaves a 0.035 um neck; vias of one net at
+       neighbouring nodes stand 0.045 um apart.
+     - DRC
+     - Bridges are at least li.1 or m1.1 wide, and a via keeps ct.2 from every mcon of any
+       net. The final check adds the li.6 and m1.6 areas.
+     - ``check_nets`` in every build (spacing, one piece per net, li.6 and m1.6), ``tests/test_router.py``, signoff drc on both inverters.
+   * - P5
+     - Pads are placed without looking at the li1 of the channel.
+     - An inverter's pad on its gate stands 0.045 um from the output's way from the n strap to
+       the p strap.
+     - routing fails
+     - Pad candidates keep li.3 from all li1, and candidates over a rail column are tried
+       first.
+     - ``tests/test_rows.py`` (poly.2 between nets after the pads), the inverters, whose pad stands over the first rail column; signoff drc and lvs on both.
+   * - P6
+     - Nothing keeps pads or nodes inside the cell.
+     - In uvmon_inv_4's p-only tail a pad on the row at 0.17 um puts poly at 0.005 um from the
+       edge and overlaps the VGND li1.
+     - DRC, abutment
+     - Pads keep half of poly.2 and of li.3 from every edge and li.3 from the rail li1; nodes
+       keep half of li.3 or m1.2 from the sides.
+     - ``tests/test_rows.py::test_pads_keep_clear_of_the_rails`` with the candidate rows forced to start at the rails, and a case 5 nm past each limit; signoff abutment on both inverters.
+
+The generator's own test cases are not library cells, so sign-off does not check them. We
+ran the kit's KLayout deck (sky130A_mr.drc with front end, back end and grid checks) and
+Magic's full DRC style with euclidean corners once on the width_step, gap and tgate cases,
+built from commit 2926a72. KLayout found nothing. Magic found only the tap and latch-up rules
+(nwell.4, LU.2, LU.3) that every tapless cell breaks on its own. These runs are not repeated
+in CI.
+
+The reviewer also named rules that the design did not: poly.7 and the notch forms of
+difftap.3, poly.2 and npc.2 (P1, P3), ct.1_b and ct.2 within one net (P4), li.5 and li.6 for
+the pad li1 (0.17 x 0.33 um is exactly 0.0561 um^2), m1.6, npc.4 (0.09 um, in the full deck
+only, held with no margin), and a met1 keep-out over one access point per pin. The last one
+is not built: the router only prices met1, so a met1 wire can still cover an li1 pin.
+
+The reviewer also estimated the flop's width at 61 to 67 sites from about 30 pads and 12
+breaks. The placement of the flop's recipe, with its 26 pads, comes to 60 sites before
+routing, and the router does not finish it (doc/razor.rst).
+
+Cases worked through with no fault: the half-step arithmetic, a diffusion break, two adjacent
+pads of different nets over 0.675 um pfets after one growth, pad npc merging with the band
+and its fills, licon.4, the nsdm and psdm edges, the hvtp band and hvtp.4, vias of two nets
+on neighbouring rows, via pads beside the rails, and the values of licon.14, licon.9 + psdm.5a,
+li.5 and m1.5 against both decks.
