@@ -73,7 +73,7 @@ Generator
 #. Round the width up to whole sites, then add the rails, wells, implants, npc, hvtp band and
    markers.
 #. Route every signal net on li1 and met1 (``uvmon/router.py``).
-#. Stretch the input pins over the next track rows, grow the signal pins over their via
+#. Stretch the input pins over the nearest track row, grow the signal pins over their via
    pads (see LEF below) and add the pins.
 #. Write the GDS into ``build/gds`` and the LEF into ``build/lef``. Nothing is written when a
    step fails. The GDS carries a fixed timestamp, so a rebuild gives the same bytes.
@@ -214,19 +214,21 @@ Cell                    Pin  Points  On crossing  Pad inside
 ======================  ===  ======  ===========  ==========
 sky130_fd_sc_hd__inv_1  A    16      0            16
 sky130_fd_sc_hd__inv_1  Y    6       0            6
-uvmon_inv_1             A    3       3            3
+uvmon_inv_1             A    7       2            7
 uvmon_inv_1             Y    5       5            5
-uvmon_inv_4             A    3       3            3
+uvmon_inv_4             A    7       2            7
 uvmon_inv_4             Y    7       7            7
 ======================  ===  ======  ===========  ==========
 
 The count alone says little about a pin. The kit's inv_1 covers no crossing, and all of its
-points lie off the tracks. Our pins get exactly the crossings that they cover, each with the
-pad inside. An input pin is stretched up and down over the next track row where li.3 allows,
-because OpenROAD otherwise takes points between the tracks whose pad hangs over the pad li1.
-With the LEF of commit bf10e45, drawn by the earlier channel router, the same script found 7
-points on A of both inverters and 5 and 14 on Y of uvmon_inv_1 and uvmon_inv_4, all with the
-pad inside. uvmon_inv_4 has fewer Y points because its output now runs on met1 over the n row.
+points lie off the tracks. Our Y pins get exactly the crossings that they cover. An input pin
+is stretched by the shorter way over the nearest track row beyond its pad, where li.3 allows,
+because OpenROAD otherwise takes points between the tracks whose pad hangs over the pad li1
+(3 of 15 points on A without the stretch). The A pins then cover two crossings, and OpenROAD
+adds five points off the tracks, all with the pad inside. With the LEF of commit bf10e45,
+drawn by the earlier channel router, the same script found the same 7 points on A, and 5 and
+14 on Y of uvmon_inv_1 and uvmon_inv_4. uvmon_inv_4 has fewer Y points now because its output
+runs on met1 over the n row.
 
 Characterisation
 ----------------

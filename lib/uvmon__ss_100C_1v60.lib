@@ -84,9 +84,9 @@ library ("uvmon__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0025809469;
-            rise_capacitance : 0.0025804000;
-            fall_capacitance : 0.0025814937;
+            capacitance : 0.0025235937;
+            rise_capacitance : 0.0025231375;
+            fall_capacitance : 0.0025240500;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -95,7 +95,7 @@ library ("uvmon__ss_100C_1v60") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.1800000000;
-            max_transition : 2.0621900000;
+            max_transition : 2.0620900000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -105,46 +105,46 @@ library ("uvmon__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0198171000, 0.0251845000, 0.0391573000, 0.0762901000, 0.1716050000, 0.4357270000, 1.1235500000", \
-                    "0.0249126000, 0.0302512000, 0.0443387000, 0.0816269000, 0.1770360000, 0.4412000000, 1.1290400000", \
-                    "0.0356245000, 0.0424430000, 0.0566692000, 0.0940601000, 0.1896060000, 0.4538460000, 1.1417200000", \
-                    "0.0488901000, 0.0601322000, 0.0822427000, 0.1222220000, 0.2178210000, 0.4821280000, 1.1700500000", \
-                    "0.0627823000, 0.0816273000, 0.1189280000, 0.1827900000, 0.2857090000, 0.5499250000, 1.2377700000", \
-                    "0.0688826000, 0.0987183000, 0.1597110000, 0.2665750000, 0.4287020000, 0.7074860000, 1.3948900000", \
-                    "0.0496076000, 0.0940201000, 0.1877030000, 0.3600110000, 0.6295720000, 1.0510700000, 1.7572900000");
+                    values("0.0196132000, 0.0249662000, 0.0389194000, 0.0760415000, 0.1713510000, 0.4354710000, 1.1232900000", \
+                    "0.0247241000, 0.0300441000, 0.0441130000, 0.0813831000, 0.1767850000, 0.4409450000, 1.1287900000", \
+                    "0.0353825000, 0.0422212000, 0.0564547000, 0.0938290000, 0.1893580000, 0.4535920000, 1.1414700000", \
+                    "0.0485764000, 0.0598521000, 0.0820028000, 0.1220030000, 0.2175830000, 0.4818800000, 1.1697900000", \
+                    "0.0623662000, 0.0812561000, 0.1186280000, 0.1825470000, 0.2854870000, 0.5496870000, 1.2375300000", \
+                    "0.0683356000, 0.0982353000, 0.1593190000, 0.2662700000, 0.4284590000, 0.7072600000, 1.3946400000", \
+                    "0.0489105000, 0.0934060000, 0.1871950000, 0.3596150000, 0.6292720000, 1.0508400000, 1.7570600000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0280526000, 0.0357357000, 0.0555173000, 0.1074050000, 0.2400100000, 0.6071520000, 1.5631400000", \
-                    "0.0322843000, 0.0400651000, 0.0602362000, 0.1126110000, 0.2455030000, 0.6127800000, 1.5688200000", \
-                    "0.0442995000, 0.0518303000, 0.0720105000, 0.1248620000, 0.2582310000, 0.6257720000, 1.5819200000", \
-                    "0.0653444000, 0.0768048000, 0.1004260000, 0.1531260000, 0.2869190000, 0.6548470000, 1.6112000000", \
-                    "0.0993142000, 0.1174470000, 0.1548240000, 0.2226900000, 0.3564730000, 0.7246550000, 1.6812200000", \
-                    "0.1536850000, 0.1817980000, 0.2402700000, 0.3472040000, 0.5199220000, 0.8874350000, 1.8437400000", \
-                    "0.2457260000, 0.2880390000, 0.3770470000, 0.5427540000, 0.8136380000, 1.2661500000, 2.2193400000");
+                    values("0.0277639000, 0.0354254000, 0.0551813000, 0.1070510000, 0.2396480000, 0.6067870000, 1.5627700000", \
+                    "0.0320177000, 0.0397795000, 0.0599205000, 0.1122670000, 0.2451450000, 0.6124160000, 1.5684500000", \
+                    "0.0440420000, 0.0515693000, 0.0717222000, 0.1245370000, 0.2578830000, 0.6254120000, 1.5815600000", \
+                    "0.0650228000, 0.0765068000, 0.1001640000, 0.1528290000, 0.2865880000, 0.6544950000, 1.6108400000", \
+                    "0.0989091000, 0.1170810000, 0.1545090000, 0.2224120000, 0.3561700000, 0.7243190000, 1.6808600000", \
+                    "0.1531710000, 0.1813390000, 0.2398820000, 0.3468820000, 0.5196430000, 0.8871250000, 1.8434000000", \
+                    "0.2450560000, 0.2874580000, 0.3765630000, 0.5423660000, 0.8133180000, 1.2658700000, 2.2190200000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0151763000, 0.0224314000, 0.0423976000, 0.0968161000, 0.2373780000, 0.6273080000, 1.6429300000", \
-                    "0.0152829000, 0.0224584000, 0.0424073000, 0.0968235000, 0.2373800000, 0.6273090000, 1.6429400000", \
-                    "0.0222528000, 0.0269107000, 0.0435330000, 0.0968531000, 0.2373940000, 0.6273140000, 1.6429400000", \
-                    "0.0367603000, 0.0436759000, 0.0576739000, 0.1006670000, 0.2374320000, 0.6273110000, 1.6429500000", \
-                    "0.0634531000, 0.0745050000, 0.0963024000, 0.1360560000, 0.2466420000, 0.6273560000, 1.6429800000", \
-                    "0.1081300000, 0.1271610000, 0.1641070000, 0.2261230000, 0.3268110000, 0.6425830000, 1.6430900000", \
-                    "0.1846840000, 0.2147100000, 0.2763860000, 0.3821660000, 0.5383490000, 0.8102840000, 1.6645400000");
+                    values("0.0151007000, 0.0223624000, 0.0423234000, 0.0967435000, 0.2373050000, 0.6272350000, 1.6428600000", \
+                    "0.0152486000, 0.0223782000, 0.0423365000, 0.0967502000, 0.2373070000, 0.6272360000, 1.6428600000", \
+                    "0.0222859000, 0.0269075000, 0.0435013000, 0.0967805000, 0.2373210000, 0.6272410000, 1.6428600000", \
+                    "0.0367132000, 0.0436779000, 0.0576853000, 0.1006460000, 0.2373570000, 0.6272400000, 1.6428700000", \
+                    "0.0633689000, 0.0744227000, 0.0962921000, 0.1360790000, 0.2466150000, 0.6272860000, 1.6429100000", \
+                    "0.1079160000, 0.1270250000, 0.1640310000, 0.2261090000, 0.3268240000, 0.6425420000, 1.6430100000", \
+                    "0.1843380000, 0.2144580000, 0.2762120000, 0.3820950000, 0.5383420000, 0.8103030000, 1.6644900000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0177961000, 0.0268963000, 0.0519444000, 0.1202740000, 0.2968010000, 0.7865220000, 2.0620800000", \
-                    "0.0178421000, 0.0269038000, 0.0519597000, 0.1202760000, 0.2968010000, 0.7865250000, 2.0620800000", \
-                    "0.0201526000, 0.0278310000, 0.0519797000, 0.1203140000, 0.2968130000, 0.7865280000, 2.0620900000", \
-                    "0.0328879000, 0.0403903000, 0.0583959000, 0.1204680000, 0.2968320000, 0.7865540000, 2.0620900000", \
-                    "0.0560678000, 0.0677005000, 0.0913544000, 0.1399360000, 0.2976330000, 0.7866230000, 2.0621300000", \
-                    "0.0965446000, 0.1148180000, 0.1517520000, 0.2181920000, 0.3433180000, 0.7871320000, 2.0621900000", \
-                    "0.1694050000, 0.1974290000, 0.2548810000, 0.3583320000, 0.5254000000, 0.8770650000, 2.0621600000");
+                    values("0.0177047000, 0.0268063000, 0.0518527000, 0.1201810000, 0.2967080000, 0.7864300000, 2.0619900000", \
+                    "0.0177395000, 0.0268257000, 0.0518670000, 0.1201840000, 0.2967090000, 0.7864320000, 2.0619900000", \
+                    "0.0201353000, 0.0277935000, 0.0518976000, 0.1202200000, 0.2967170000, 0.7864340000, 2.0619900000", \
+                    "0.0328407000, 0.0403558000, 0.0583521000, 0.1203950000, 0.2967450000, 0.7864610000, 2.0620000000", \
+                    "0.0559596000, 0.0676218000, 0.0913299000, 0.1399090000, 0.2975510000, 0.7865310000, 2.0620400000", \
+                    "0.0963562000, 0.1146990000, 0.1516810000, 0.2181730000, 0.3432930000, 0.7870420000, 2.0620900000", \
+                    "0.1691210000, 0.1972100000, 0.2547330000, 0.3582610000, 0.5253830000, 0.8770380000, 2.0620800000");
                 }
             }
             internal_power () {
@@ -152,24 +152,24 @@ library ("uvmon__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0058431342, 0.0059323821, 0.0060168618, 0.0060659170, 0.0060859149, 0.0060927891, 0.0060959739", \
-                    "0.0057044782, 0.0058031821, 0.0059291978, 0.0060215970, 0.0060662349, 0.0060847891, 0.0060799739", \
-                    "0.0056001901, 0.0056695820, 0.0058025897, 0.0059388769, 0.0060247948, 0.0060655890, 0.0060799738", \
-                    "0.0055850219, 0.0056176778, 0.0056973735, 0.0058358367, 0.0059566346, 0.0060255888, 0.0060559736", \
-                    "0.0057560295, 0.0057362853, 0.0057298370, 0.0057766362, 0.0058798341, 0.0059711883, 0.0060063732", \
-                    "0.0063643964, 0.0062770683, 0.0061433080, 0.0060023952, 0.0059377531, 0.0059663873, 0.0059695721", \
-                    "0.0080597700, 0.0078590179, 0.0075134336, 0.0070518328, 0.0065905507, 0.0062559849, 0.0061039698");
+                    values("0.0057528462, 0.0058385101, 0.0059195818, 0.0059667170, 0.0059860749, 0.0059935891, 0.0059951739", \
+                    "0.0056179502, 0.0057132461, 0.0058347978, 0.0059238370, 0.0059670349, 0.0059855891, 0.0059807739", \
+                    "0.0055165901, 0.0055837580, 0.0057123337, 0.0058438369, 0.0059267148, 0.0059663890, 0.0059791738", \
+                    "0.0055034539, 0.0055347018, 0.0056113575, 0.0057447967, 0.0058609546, 0.0059263888, 0.0059567736", \
+                    "0.0056758375, 0.0056552613, 0.0056469730, 0.0056900762, 0.0057879941, 0.0058751883, 0.0059071732", \
+                    "0.0062856604, 0.0061975643, 0.0060625240, 0.0059193552, 0.0058507131, 0.0058735873, 0.0058735721", \
+                    "0.0079828900, 0.0077811779, 0.0074342336, 0.0069710328, 0.0065071907, 0.0061679849, 0.0060095698");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("-0.0015746183, -0.0014491291, -0.0013076511, -0.0012179712, -0.0011790183, -0.0011643416, -0.0011614405", \
-                    "-0.0018311814, -0.0016846602, -0.0014702174, -0.0012992334, -0.0012134518, -0.0011769334, -0.0011660227", \
-                    "-0.0020650752, -0.0019446660, -0.0017132728, -0.0014535369, -0.0012872464, -0.0012077617, -0.0011785070", \
-                    "-0.0021836904, -0.0021179212, -0.0019549280, -0.0016769872, -0.0014207848, -0.0012658280, -0.0012018485", \
-                    "-0.0021109588, -0.0021056537, -0.0020552685, -0.0018923997, -0.0016220741, -0.0013784901, -0.0012519618", \
-                    "-0.0016014074, -0.0016821150, -0.0017868818, -0.0018416770, -0.0017501034, -0.0015210282, -0.0013339687", \
-                    "0.0000121528, -0.0002134217, -0.0005923757, -0.0010374798, -0.0013689237, -0.0014667462, -0.0013694803");
+                    values("-0.0015323303, -0.0014100891, -0.0012720143, -0.0011844880, -0.0011464359, -0.0011321208, -0.0011293541", \
+                    "-0.0017843654, -0.0016411082, -0.0014309646, -0.0012643774, -0.0011803478, -0.0011445334, -0.0011338723", \
+                    "-0.0020132832, -0.0018964420, -0.0016693688, -0.0014153865, -0.0012526176, -0.0011747441, -0.0011461070", \
+                    "-0.0021302344, -0.0020664492, -0.0019064480, -0.0016343472, -0.0013833048, -0.0012315912, -0.0011689685", \
+                    "-0.0020558388, -0.0020513977, -0.0020031245, -0.0018445117, -0.0015800965, -0.0013418197, -0.0012180162", \
+                    "-0.0015442906, -0.0016258590, -0.0017321778, -0.0017896610, -0.0017027754, -0.0014801002, -0.0012977655", \
+                    "0.0000717291, -0.0001550078, -0.0005355501, -0.0009826686, -0.0013171941, -0.0014204230, -0.0013293795");
                 }
             }
         }
@@ -208,9 +208,9 @@ library ("uvmon__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0096861875;
-            rise_capacitance : 0.0096844375;
-            fall_capacitance : 0.0096879375;
+            capacitance : 0.0096288437;
+            rise_capacitance : 0.0096271875;
+            fall_capacitance : 0.0096305000;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,7 +219,7 @@ library ("uvmon__ss_100C_1v60") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.7200000000;
-            max_transition : 2.0613700000;
+            max_transition : 2.0613500000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -229,46 +229,46 @@ library ("uvmon__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0191307000, 0.0245206000, 0.0385061000, 0.0756378000, 0.1709510000, 0.4350720000, 1.1228900000", \
-                    "0.0242452000, 0.0295924000, 0.0436936000, 0.0809802000, 0.1763850000, 0.4405470000, 1.1283900000", \
-                    "0.0347034000, 0.0417038000, 0.0560293000, 0.0934241000, 0.1889560000, 0.4531930000, 1.1410700000", \
-                    "0.0474502000, 0.0589843000, 0.0814313000, 0.1215980000, 0.2171780000, 0.4814800000, 1.1694000000", \
-                    "0.0604507000, 0.0797786000, 0.1176460000, 0.1819760000, 0.2850820000, 0.5492870000, 1.2371300000", \
-                    "0.0653911000, 0.0958703000, 0.1576760000, 0.2652910000, 0.4279080000, 0.7068540000, 1.3942400000", \
-                    "0.0445797000, 0.0898386000, 0.1846030000, 0.3579720000, 0.6283290000, 1.0503300000, 1.7566600000");
+                    values("0.0190810000, 0.0244668000, 0.0384470000, 0.0755757000, 0.1708870000, 0.4350080000, 1.1228300000", \
+                    "0.0241969000, 0.0295429000, 0.0436369000, 0.0809196000, 0.1763220000, 0.4404830000, 1.1283200000", \
+                    "0.0346430000, 0.0416481000, 0.0559778000, 0.0933662000, 0.1888940000, 0.4531290000, 1.1410000000", \
+                    "0.0473719000, 0.0589145000, 0.0813715000, 0.1215450000, 0.2171180000, 0.4814180000, 1.1693300000", \
+                    "0.0603438000, 0.0796860000, 0.1175700000, 0.1819150000, 0.2850270000, 0.5492270000, 1.2370600000", \
+                    "0.0652511000, 0.0957498000, 0.1575760000, 0.2652150000, 0.4278480000, 0.7067980000, 1.3941800000", \
+                    "0.0444017000, 0.0896819000, 0.1844760000, 0.3578730000, 0.6282540000, 1.0502700000, 1.7566000000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0272506000, 0.0349466000, 0.0547337000, 0.1066160000, 0.2392180000, 0.6063570000, 1.5623400000", \
-                    "0.0314932000, 0.0392804000, 0.0594599000, 0.1118270000, 0.2447120000, 0.6119840000, 1.5680200000", \
-                    "0.0434805000, 0.0510798000, 0.0712498000, 0.1240890000, 0.2574460000, 0.6249790000, 1.5811200000", \
-                    "0.0641375000, 0.0758015000, 0.0996782000, 0.1523710000, 0.2861470000, 0.6540600000, 1.6104100000", \
-                    "0.0974878000, 0.1159410000, 0.1537220000, 0.2219200000, 0.3557210000, 0.7238800000, 1.6804300000", \
-                    "0.1509600000, 0.1795400000, 0.2386110000, 0.3460850000, 0.5191640000, 0.8866810000, 1.8429600000", \
-                    "0.2416960000, 0.2847060000, 0.3745880000, 0.5410930000, 0.8125470000, 1.2654200000, 2.2185800000");
+                    values("0.0271785000, 0.0348694000, 0.0546497000, 0.1065280000, 0.2391270000, 0.6062650000, 1.5622500000", \
+                    "0.0314279000, 0.0392101000, 0.0593810000, 0.1117410000, 0.2446220000, 0.6118930000, 1.5679300000", \
+                    "0.0434129000, 0.0510159000, 0.0711776000, 0.1240080000, 0.2573590000, 0.6248890000, 1.5810300000", \
+                    "0.0640576000, 0.0757275000, 0.0996100000, 0.1522970000, 0.2860640000, 0.6539720000, 1.6103200000", \
+                    "0.0973871000, 0.1158500000, 0.1536430000, 0.2218510000, 0.3556450000, 0.7237960000, 1.6803400000", \
+                    "0.1508280000, 0.1794260000, 0.2385150000, 0.3460050000, 0.5190940000, 0.8866030000, 1.8428800000", \
+                    "0.2415280000, 0.2845570000, 0.3744670000, 0.5409960000, 0.8124670000, 1.2653500000, 2.2185000000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0145226000, 0.0217863000, 0.0417530000, 0.0961738000, 0.2367360000, 0.6266670000, 1.6422900000", \
-                    "0.0147294000, 0.0218001000, 0.0417602000, 0.0961751000, 0.2367380000, 0.6266680000, 1.6422900000", \
-                    "0.0220321000, 0.0264989000, 0.0429770000, 0.0962092000, 0.2367520000, 0.6266710000, 1.6423000000", \
-                    "0.0362847000, 0.0432929000, 0.0573560000, 0.1001540000, 0.2367840000, 0.6266790000, 1.6423000000", \
-                    "0.0624982000, 0.0738708000, 0.0959127000, 0.1357770000, 0.2461200000, 0.6267270000, 1.6423400000", \
-                    "0.1065240000, 0.1258870000, 0.1633070000, 0.2256520000, 0.3264860000, 0.6420300000, 1.6424400000", \
-                    "0.1821470000, 0.2126840000, 0.2749840000, 0.3813780000, 0.5379150000, 0.8099500000, 1.6639600000");
+                    values("0.0145026000, 0.0217688000, 0.0417344000, 0.0961557000, 0.2367180000, 0.6266480000, 1.6422700000", \
+                    "0.0147259000, 0.0217844000, 0.0417405000, 0.0961557000, 0.2367190000, 0.6266500000, 1.6422800000", \
+                    "0.0220436000, 0.0265010000, 0.0429668000, 0.0961902000, 0.2367330000, 0.6266520000, 1.6422800000", \
+                    "0.0362778000, 0.0432870000, 0.0573644000, 0.1001480000, 0.2367650000, 0.6266620000, 1.6422900000", \
+                    "0.0624785000, 0.0738594000, 0.0959126000, 0.1357820000, 0.2461130000, 0.6267100000, 1.6423200000", \
+                    "0.1064760000, 0.1258440000, 0.1632920000, 0.2256520000, 0.3264890000, 0.6420200000, 1.6424200000", \
+                    "0.1820680000, 0.2126140000, 0.2749450000, 0.3813620000, 0.5379130000, 0.8099530000, 1.6639500000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0169924000, 0.0260941000, 0.0511396000, 0.1194680000, 0.2959950000, 0.7857160000, 2.0612800000", \
-                    "0.0170337000, 0.0261234000, 0.0511456000, 0.1194740000, 0.2959970000, 0.7857190000, 2.0612800000", \
-                    "0.0196049000, 0.0271711000, 0.0511966000, 0.1194970000, 0.2960020000, 0.7857210000, 2.0612800000", \
-                    "0.0320890000, 0.0397381000, 0.0577525000, 0.1196910000, 0.2960400000, 0.7857430000, 2.0612900000", \
-                    "0.0547778000, 0.0666805000, 0.0906820000, 0.1393160000, 0.2968380000, 0.7858160000, 2.0613200000", \
-                    "0.0945056000, 0.1132690000, 0.1506840000, 0.2175400000, 0.3426880000, 0.7863300000, 2.0613700000", \
-                    "0.1662820000, 0.1949510000, 0.2531300000, 0.3572520000, 0.5247490000, 0.8764230000, 2.0613700000");
+                    values("0.0169671000, 0.0260701000, 0.0511159000, 0.1194450000, 0.2959720000, 0.7856930000, 2.0612500000", \
+                    "0.0170138000, 0.0260985000, 0.0511247000, 0.1194510000, 0.2959740000, 0.7856960000, 2.0612500000", \
+                    "0.0196012000, 0.0271570000, 0.0511735000, 0.1194720000, 0.2959800000, 0.7856980000, 2.0612600000", \
+                    "0.0320690000, 0.0397352000, 0.0577472000, 0.1196720000, 0.2960180000, 0.7857200000, 2.0612700000", \
+                    "0.0547517000, 0.0666677000, 0.0906729000, 0.1393100000, 0.2968170000, 0.7857930000, 2.0612900000", \
+                    "0.0944632000, 0.1132360000, 0.1506650000, 0.2175340000, 0.3426850000, 0.7863080000, 2.0613500000", \
+                    "0.1662040000, 0.1948930000, 0.2530910000, 0.3572330000, 0.5247440000, 0.8764160000, 2.0613500000");
                 }
             }
             internal_power () {
@@ -276,24 +276,24 @@ library ("uvmon__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0220063969, 0.0223867167, 0.0227361562, 0.0229327948, 0.0230127912, 0.0230431811, 0.0230559548", \
-                    "0.0214705568, 0.0218774367, 0.0223905561, 0.0227607947, 0.0229359911, 0.0230079810, 0.0229919548", \
-                    "0.0210828767, 0.0213636765, 0.0218951960, 0.0224367946, 0.0227727910, 0.0229311809, 0.0229919546", \
-                    "0.0210547164, 0.0211804762, 0.0214923157, 0.0220356743, 0.0225087906, 0.0227727805, 0.0228959543", \
-                    "0.0217686356, 0.0216804754, 0.0216425549, 0.0218155135, 0.0222127898, 0.0225647798, 0.0226879535", \
-                    "0.0242399938, 0.0238735936, 0.0233179131, 0.0227358317, 0.0224607880, 0.0225615780, 0.0225599517", \
-                    "0.0310783896, 0.0302447894, 0.0288273489, 0.0269534275, 0.0250895839, 0.0237327738, 0.0231039475");
+                    values("0.0219167969, 0.0222932767, 0.0226390362, 0.0228335948, 0.0229135912, 0.0229439811, 0.0229439548", \
+                    "0.0213844768, 0.0217879967, 0.0222963161, 0.0226630347, 0.0228367911, 0.0229087810, 0.0228959548", \
+                    "0.0209995167, 0.0212780765, 0.0218051160, 0.0223417546, 0.0226751910, 0.0228319809, 0.0228799546", \
+                    "0.0209732764, 0.0210975962, 0.0214065557, 0.0219446343, 0.0224127906, 0.0226735805, 0.0227999543", \
+                    "0.0216886356, 0.0215996754, 0.0215598349, 0.0217291135, 0.0221215898, 0.0224687798, 0.0225919535", \
+                    "0.0241614338, 0.0237942336, 0.0232371131, 0.0226529517, 0.0223743880, 0.0224687780, 0.0224639517", \
+                    "0.0310015896, 0.0301670294, 0.0287483089, 0.0268726275, 0.0250063839, 0.0236447738, 0.0230079475");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("-0.0058739132, -0.0053622926, -0.0047897917, -0.0044315647, -0.0042770462, -0.0042196033, -0.0042083575", \
-                    "-0.0068897335, -0.0062982728, -0.0054348120, -0.0047549210, -0.0044146905, -0.0042703035, -0.0042273778", \
-                    "-0.0077992448, -0.0073218482, -0.0063962753, -0.0053640163, -0.0047056898, -0.0043918309, -0.0042765531", \
-                    "-0.0082494495, -0.0079923729, -0.0073462560, -0.0062455490, -0.0052318465, -0.0046206435, -0.0043686458", \
-                    "-0.0079346674, -0.0079198947, -0.0077280659, -0.0070894709, -0.0060237044, -0.0050640694, -0.0045658637", \
-                    "-0.0058609607, -0.0061984921, -0.0066342792, -0.0068684522, -0.0065183177, -0.0056210668, -0.0048869250", \
-                    "0.0006508459, -0.0002786631, -0.0018263382, -0.0036327992, -0.0049760887, -0.0053865657, -0.0050168400");
+                    values("-0.0058314812, -0.0053226926, -0.0047540477, -0.0043982527, -0.0042446142, -0.0041873953, -0.0041762775", \
+                    "-0.0068429175, -0.0062501448, -0.0053954840, -0.0047200570, -0.0043815865, -0.0042378875, -0.0041952178", \
+                    "-0.0077474848, -0.0072735122, -0.0063523553, -0.0053258563, -0.0046710498, -0.0043588229, -0.0042441531", \
+                    "-0.0081959455, -0.0079406769, -0.0072977120, -0.0062028610, -0.0051943745, -0.0045864035, -0.0043357658", \
+                    "-0.0078794994, -0.0078655907, -0.0076758899, -0.0070415509, -0.0059817364, -0.0050273974, -0.0045319277", \
+                    "-0.0058037287, -0.0061422041, -0.0065795592, -0.0068164362, -0.0064709737, -0.0055801388, -0.0048507170", \
+                    "0.0007104891, -0.0002201415, -0.0017694902, -0.0035779832, -0.0049243607, -0.0053402457, -0.0049767280");
                 }
             }
         }

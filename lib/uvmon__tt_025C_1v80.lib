@@ -84,9 +84,9 @@ library ("uvmon__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0026184667;
-            rise_capacitance : 0.0026189333;
-            fall_capacitance : 0.0026180000;
+            capacitance : 0.0025608306;
+            rise_capacitance : 0.0025611778;
+            fall_capacitance : 0.0025604833;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -95,7 +95,7 @@ library ("uvmon__tt_025C_1v80") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.1800000000;
-            max_transition : 1.2946200000;
+            max_transition : 1.2946000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -105,46 +105,46 @@ library ("uvmon__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0148942000, 0.0189284000, 0.0294104000, 0.0569867000, 0.1274720000, 0.3226090000, 0.8307050000", \
-                    "0.0200525000, 0.0239274000, 0.0343895000, 0.0620939000, 0.1327010000, 0.3279020000, 0.8360270000", \
-                    "0.0281648000, 0.0343054000, 0.0465031000, 0.0741364000, 0.1448420000, 0.3401410000, 0.8483130000", \
-                    "0.0382870000, 0.0480302000, 0.0674675000, 0.1016920000, 0.1722560000, 0.3675610000, 0.8757780000", \
-                    "0.0508900000, 0.0658061000, 0.0966930000, 0.1518170000, 0.2385630000, 0.4334870000, 0.9415230000", \
-                    "0.0657384000, 0.0872310000, 0.1331300000, 0.2195850000, 0.3586060000, 0.5872960000, 1.0943800000", \
-                    "0.0813805000, 0.1116060000, 0.1770220000, 0.3044670000, 0.5218010000, 0.8837460000, 1.4480300000");
+                    values("0.0147601000, 0.0187803000, 0.0292467000, 0.0568095000, 0.1272880000, 0.3224220000, 0.8305170000", \
+                    "0.0199254000, 0.0237969000, 0.0342372000, 0.0619252000, 0.1325210000, 0.3277170000, 0.8358400000", \
+                    "0.0279874000, 0.0341394000, 0.0463647000, 0.0739779000, 0.1446680000, 0.3399590000, 0.8481280000", \
+                    "0.0380644000, 0.0478252000, 0.0672941000, 0.1015460000, 0.1720950000, 0.3673850000, 0.8755950000", \
+                    "0.0506067000, 0.0655542000, 0.0964833000, 0.1516430000, 0.2384150000, 0.4333220000, 0.9413460000", \
+                    "0.0653901000, 0.0869247000, 0.1328700000, 0.2193730000, 0.3584340000, 0.5871470000, 1.0942200000", \
+                    "0.0809443000, 0.1112260000, 0.1767050000, 0.3042100000, 0.5215930000, 0.8835770000, 1.4478800000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0174746000, 0.0221349000, 0.0341279000, 0.0654152000, 0.1451770000, 0.3658980000, 0.9405740000", \
-                    "0.0216044000, 0.0262255000, 0.0383675000, 0.0699561000, 0.1499290000, 0.3707510000, 0.9454690000", \
-                    "0.0295695000, 0.0358889000, 0.0490022000, 0.0807161000, 0.1609640000, 0.3819710000, 0.9567690000", \
-                    "0.0395708000, 0.0491496000, 0.0690399000, 0.1057030000, 0.1859410000, 0.4071180000, 0.9820350000", \
-                    "0.0525112000, 0.0668329000, 0.0970398000, 0.1534470000, 0.2468630000, 0.4676600000, 1.0425200000", \
-                    "0.0681860000, 0.0890304000, 0.1333600000, 0.2181180000, 0.3609220000, 0.6096180000, 1.1832700000", \
-                    "0.0852082000, 0.1150420000, 0.1789800000, 0.3024920000, 0.5162560000, 0.8905570000, 1.5101100000");
+                    values("0.0173034000, 0.0219522000, 0.0339278000, 0.0652030000, 0.1449580000, 0.3656770000, 0.9403520000", \
+                    "0.0214469000, 0.0260554000, 0.0381806000, 0.0697517000, 0.1497140000, 0.3705320000, 0.9452480000", \
+                    "0.0293785000, 0.0357102000, 0.0488326000, 0.0805249000, 0.1607560000, 0.3817550000, 0.9565490000", \
+                    "0.0393470000, 0.0489450000, 0.0688532000, 0.1055280000, 0.1857450000, 0.4069070000, 0.9818180000", \
+                    "0.0522427000, 0.0665844000, 0.0968263000, 0.1532530000, 0.2466840000, 0.4674600000, 1.0423100000", \
+                    "0.0678509000, 0.0887299000, 0.1331060000, 0.2179020000, 0.3607290000, 0.6094350000, 1.1830700000", \
+                    "0.0847782000, 0.1146610000, 0.1786690000, 0.3022420000, 0.5160400000, 0.8903680000, 1.5099200000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0108306000, 0.0162605000, 0.0312025000, 0.0719251000, 0.1770970000, 0.4688490000, 1.2287600000", \
-                    "0.0123243000, 0.0168087000, 0.0312126000, 0.0719255000, 0.1770990000, 0.4688490000, 1.2287600000", \
-                    "0.0199979000, 0.0239641000, 0.0346684000, 0.0719647000, 0.1771130000, 0.4688550000, 1.2287600000", \
-                    "0.0316686000, 0.0381240000, 0.0512779000, 0.0806162000, 0.1772620000, 0.4688870000, 1.2287700000", \
-                    "0.0519895000, 0.0624078000, 0.0832308000, 0.1198650000, 0.1967470000, 0.4689130000, 1.2288400000", \
-                    "0.0873254000, 0.1027430000, 0.1356370000, 0.1945500000, 0.2868410000, 0.5059440000, 1.2289700000", \
-                    "0.1556790000, 0.1766370000, 0.2236540000, 0.3155410000, 0.4634760000, 0.7050330000, 1.2946200000");
+                    values("0.0107730000, 0.0162065000, 0.0311480000, 0.0718703000, 0.1770420000, 0.4687940000, 1.2287000000", \
+                    "0.0123032000, 0.0167721000, 0.0311501000, 0.0718737000, 0.1770450000, 0.4687950000, 1.2287000000", \
+                    "0.0199635000, 0.0239690000, 0.0346512000, 0.0719178000, 0.1770590000, 0.4688000000, 1.2287000000", \
+                    "0.0316209000, 0.0380673000, 0.0512444000, 0.0806025000, 0.1772120000, 0.4688330000, 1.2287200000", \
+                    "0.0518449000, 0.0623318000, 0.0831811000, 0.1198400000, 0.1967190000, 0.4688620000, 1.2287900000", \
+                    "0.0871501000, 0.1025980000, 0.1355450000, 0.1945010000, 0.2868210000, 0.5059170000, 1.2289100000", \
+                    "0.1554650000, 0.1764400000, 0.2235000000, 0.3154420000, 0.4634320000, 0.7050180000, 1.2946000000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0101779000, 0.0155841000, 0.0304594000, 0.0710488000, 0.1759080000, 0.4668130000, 1.2245200000", \
-                    "0.0107664000, 0.0156681000, 0.0304706000, 0.0710555000, 0.1759110000, 0.4668140000, 1.2245200000", \
-                    "0.0168140000, 0.0209528000, 0.0325098000, 0.0711204000, 0.1759310000, 0.4668240000, 1.2245300000", \
-                    "0.0271689000, 0.0335817000, 0.0468224000, 0.0773897000, 0.1759410000, 0.4668520000, 1.2245400000", \
-                    "0.0454732000, 0.0552610000, 0.0755603000, 0.1127820000, 0.1913610000, 0.4669850000, 1.2246200000", \
-                    "0.0792451000, 0.0934124000, 0.1232880000, 0.1797970000, 0.2739030000, 0.4963180000, 1.2246700000", \
-                    "0.1455690000, 0.1653370000, 0.2080720000, 0.2905900000, 0.4324930000, 0.6796390000, 1.2758100000");
+                    values("0.0101280000, 0.0155296000, 0.0304067000, 0.0709941000, 0.1758530000, 0.4667580000, 1.2244700000", \
+                    "0.0107425000, 0.0156354000, 0.0304180000, 0.0710033000, 0.1758580000, 0.4667590000, 1.2244700000", \
+                    "0.0167671000, 0.0209396000, 0.0324862000, 0.0710635000, 0.1758740000, 0.4667690000, 1.2244700000", \
+                    "0.0271074000, 0.0335469000, 0.0468030000, 0.0773639000, 0.1758900000, 0.4667950000, 1.2244800000", \
+                    "0.0453783000, 0.0551683000, 0.0755146000, 0.1127690000, 0.1913460000, 0.4669310000, 1.2245600000", \
+                    "0.0791111000, 0.0932865000, 0.1232120000, 0.1797460000, 0.2738920000, 0.4962910000, 1.2246200000", \
+                    "0.1453550000, 0.1651680000, 0.2079430000, 0.2905090000, 0.4324480000, 0.6796260000, 1.2757900000");
                 }
             }
             internal_power () {
@@ -152,24 +152,24 @@ library ("uvmon__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0071368559, 0.0072875339, 0.0074658599, 0.0075875399, 0.0076435198, 0.0076661996, 0.0076751991", \
-                    "0.0069670259, 0.0070879499, 0.0072876599, 0.0074813399, 0.0075932998, 0.0076445996, 0.0076517991", \
-                    "0.0069330239, 0.0069833519, 0.0071096399, 0.0073186199, 0.0074969998, 0.0075977996, 0.0076409991", \
-                    "0.0071030879, 0.0070910999, 0.0071053199, 0.0072039599, 0.0073747798, 0.0075149996, 0.0075941991", \
-                    "0.0077992919, 0.0076945319, 0.0075432599, 0.0074033999, 0.0073744198, 0.0074501996, 0.0075131991", \
-                    "0.0097798319, 0.0095287139, 0.0091078199, 0.0085595398, 0.0080441998, 0.0077165996, 0.0075545990", \
-                    "0.0148633018, 0.0143900998, 0.0135086398, 0.0122387398, 0.0107845197, 0.0093473995, 0.0083627990");
+                    values("0.0070287119, 0.0071744039, 0.0073463399, 0.0074638799, 0.0075178798, 0.0075401996, 0.0075491991", \
+                    "0.0068632019, 0.0069805079, 0.0071737199, 0.0073609199, 0.0074690998, 0.0075185996, 0.0075257991", \
+                    "0.0068318819, 0.0068803559, 0.0070018199, 0.0072035999, 0.0073758598, 0.0074735996, 0.0075149991", \
+                    "0.0070036919, 0.0069905159, 0.0070021799, 0.0070952399, 0.0072588598, 0.0073943996, 0.0074681991", \
+                    "0.0077016959, 0.0075959279, 0.0074428199, 0.0072998999, 0.0072649798, 0.0073331996, 0.0073889991", \
+                    "0.0096845759, 0.0094322159, 0.0090095399, 0.0084590998, 0.0079401598, 0.0076067996, 0.0074375990", \
+                    "0.0147709798, 0.0142963198, 0.0134126998, 0.0121402798, 0.0106840797, 0.0092429995, 0.0082529990");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("-0.0022536651, -0.0020790483, -0.0018649731, -0.0017189823, -0.0016532349, -0.0016256165, -0.0016161532", \
-                    "-0.0025659356, -0.0023887988, -0.0021060716, -0.0018480956, -0.0017095004, -0.0016477162, -0.0016239825", \
-                    "-0.0027834806, -0.0026706758, -0.0024124286, -0.0020723006, -0.0018250287, -0.0016965976, -0.0016444599", \
-                    "-0.0027944581, -0.0027594133, -0.0026301361, -0.0023442061, -0.0020143142, -0.0017857581, -0.0016808408", \
-                    "-0.0023265201, -0.0024169533, -0.0024965121, -0.0024534741, -0.0022220782, -0.0019276583, -0.0017483776", \
-                    "-0.0005353487, -0.0008626619, -0.0013640939, -0.0018308231, -0.0020501472, -0.0019789994, -0.0018081498", \
-                    "0.0044302678, 0.0038001946, 0.0026016838, 0.0009817954, -0.0003773715, -0.0012343684, -0.0015444087");
+                    values("-0.0021984591, -0.0020276583, -0.0018186951, -0.0016761567, -0.0016118547, -0.0015847979, -0.0015755308", \
+                    "-0.0025057976, -0.0023319008, -0.0020551496, -0.0018027716, -0.0016670366, -0.0016064800, -0.0015832035", \
+                    "-0.0027197786, -0.0026088998, -0.0023558186, -0.0020226566, -0.0017801781, -0.0016543714, -0.0016032849", \
+                    "-0.0027274441, -0.0026945773, -0.0025683601, -0.0022884781, -0.0019653722, -0.0017416509, -0.0016388954", \
+                    "-0.0022567341, -0.0023486253, -0.0024306681, -0.0023918781, -0.0021672322, -0.0018798683, -0.0017047204", \
+                    "-0.0004616315, -0.0007907573, -0.0012948443, -0.0017649143, -0.0019890732, -0.0019253594, -0.0017610618", \
+                    "0.0045078658, 0.0038759206, 0.0026745838, 0.0010511062, -0.0003116967, -0.0011742286, -0.0014917821");
                 }
             }
         }
@@ -208,9 +208,9 @@ library ("uvmon__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0098351389;
-            rise_capacitance : 0.0098364444;
-            fall_capacitance : 0.0098338333;
+            capacitance : 0.0097775278;
+            rise_capacitance : 0.0097787222;
+            fall_capacitance : 0.0097763333;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -229,46 +229,46 @@ library ("uvmon__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0144796000, 0.0185244000, 0.0290097000, 0.0565830000, 0.1270650000, 0.3222000000, 0.8302960000", \
-                    "0.0196683000, 0.0235541000, 0.0339966000, 0.0616982000, 0.1322980000, 0.3274950000, 0.8356190000", \
-                    "0.0275131000, 0.0337756000, 0.0461317000, 0.0737455000, 0.1444430000, 0.3397360000, 0.8479070000", \
-                    "0.0373037000, 0.0472337000, 0.0669015000, 0.1013160000, 0.1718680000, 0.3671610000, 0.8753720000", \
-                    "0.0494674000, 0.0646371000, 0.0958379000, 0.1512530000, 0.2381880000, 0.4330950000, 0.9411240000", \
-                    "0.0637779000, 0.0855970000, 0.1318880000, 0.2187370000, 0.3580640000, 0.5869220000, 1.0939900000", \
-                    "0.0787421000, 0.1093700000, 0.1752870000, 0.3032360000, 0.5209840000, 0.8832300000, 1.4476500000");
+                    values("0.0144475000, 0.0184884000, 0.0289687000, 0.0565386000, 0.1270190000, 0.3221530000, 0.8302490000", \
+                    "0.0196364000, 0.0235214000, 0.0339584000, 0.0616559000, 0.1322520000, 0.3274490000, 0.8355720000", \
+                    "0.0274666000, 0.0337342000, 0.0460969000, 0.0737058000, 0.1443990000, 0.3396910000, 0.8478600000", \
+                    "0.0372459000, 0.0471826000, 0.0668583000, 0.1012790000, 0.1718280000, 0.3671170000, 0.8753270000", \
+                    "0.0493967000, 0.0645743000, 0.0957842000, 0.1512100000, 0.2381510000, 0.4330530000, 0.9410800000", \
+                    "0.0636908000, 0.0855205000, 0.1318230000, 0.2186840000, 0.3580210000, 0.5868840000, 1.0939500000", \
+                    "0.0786326000, 0.1092670000, 0.1752080000, 0.3031720000, 0.5209320000, 0.8831880000, 1.4476100000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0170672000, 0.0217323000, 0.0337230000, 0.0650063000, 0.1447640000, 0.3654830000, 0.9401580000", \
-                    "0.0212143000, 0.0258282000, 0.0379687000, 0.0695515000, 0.1495180000, 0.3703370000, 0.9450530000", \
-                    "0.0290136000, 0.0354223000, 0.0486189000, 0.0803201000, 0.1605580000, 0.3815590000, 0.9563530000", \
-                    "0.0387843000, 0.0484965000, 0.0685380000, 0.1053200000, 0.1855420000, 0.4067080000, 0.9816220000", \
-                    "0.0513936000, 0.0658778000, 0.0963298000, 0.1529280000, 0.2464780000, 0.4672580000, 1.0421100000", \
-                    "0.0665917000, 0.0876868000, 0.1323470000, 0.2174030000, 0.3604150000, 0.6092310000, 1.1828600000", \
-                    "0.0829533000, 0.1131330000, 0.1775520000, 0.3014960000, 0.5155530000, 0.8900810000, 1.5097200000");
+                    values("0.0170249000, 0.0216867000, 0.0336732000, 0.0649533000, 0.1447090000, 0.3654280000, 0.9401030000", \
+                    "0.0211749000, 0.0257865000, 0.0379220000, 0.0695004000, 0.1494640000, 0.3702820000, 0.9449980000", \
+                    "0.0289665000, 0.0353779000, 0.0485765000, 0.0802723000, 0.1605060000, 0.3815050000, 0.9562990000", \
+                    "0.0387287000, 0.0484456000, 0.0684915000, 0.1052760000, 0.1854920000, 0.4066550000, 0.9815670000", \
+                    "0.0513267000, 0.0658159000, 0.0962750000, 0.1528790000, 0.2464330000, 0.4672080000, 1.0420600000", \
+                    "0.0665079000, 0.0876118000, 0.1322840000, 0.2173490000, 0.3603670000, 0.6091850000, 1.1828100000", \
+                    "0.0828453000, 0.1130370000, 0.1774740000, 0.3014340000, 0.5154990000, 0.8900340000, 1.5096700000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0104369000, 0.0158753000, 0.0308177000, 0.0715389000, 0.1767110000, 0.4684640000, 1.2283700000", \
-                    "0.0120583000, 0.0164944000, 0.0308272000, 0.0715470000, 0.1767150000, 0.4684650000, 1.2283700000", \
-                    "0.0197015000, 0.0238405000, 0.0343931000, 0.0715984000, 0.1767310000, 0.4684690000, 1.2283700000", \
-                    "0.0312660000, 0.0377174000, 0.0510089000, 0.0803501000, 0.1768840000, 0.4685020000, 1.2283900000", \
-                    "0.0512503000, 0.0618841000, 0.0828614000, 0.1196290000, 0.1964680000, 0.4685410000, 1.2284600000", \
-                    "0.0863097000, 0.1019150000, 0.1350520000, 0.1941890000, 0.2866250000, 0.5056440000, 1.2285800000", \
-                    "0.1544580000, 0.1754840000, 0.2227300000, 0.3149210000, 0.4631170000, 0.7048300000, 1.2943300000");
+                    values("0.0104242000, 0.0158611000, 0.0308037000, 0.0715254000, 0.1766980000, 0.4684510000, 1.2283600000", \
+                    "0.0120562000, 0.0164903000, 0.0308147000, 0.0715336000, 0.1767010000, 0.4684520000, 1.2283600000", \
+                    "0.0196867000, 0.0238420000, 0.0343875000, 0.0715863000, 0.1767170000, 0.4684550000, 1.2283600000", \
+                    "0.0312466000, 0.0377051000, 0.0509988000, 0.0803462000, 0.1768710000, 0.4684890000, 1.2283700000", \
+                    "0.0512206000, 0.0618612000, 0.0828471000, 0.1196220000, 0.1964630000, 0.4685280000, 1.2284400000", \
+                    "0.0862683000, 0.1018800000, 0.1350270000, 0.1941760000, 0.2866200000, 0.5056370000, 1.2285600000", \
+                    "0.1544010000, 0.1754390000, 0.2226900000, 0.3148960000, 0.4631040000, 0.7048260000, 1.2943300000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0098112000, 0.0152118000, 0.0300843000, 0.0706693000, 0.1755290000, 0.4664340000, 1.2241400000", \
-                    "0.0104650000, 0.0153165000, 0.0301076000, 0.0706815000, 0.1755340000, 0.4664350000, 1.2241400000", \
-                    "0.0164071000, 0.0207008000, 0.0322116000, 0.0707329000, 0.1755450000, 0.4664440000, 1.2241500000", \
-                    "0.0265843000, 0.0331804000, 0.0465381000, 0.0770748000, 0.1755770000, 0.4664660000, 1.2241500000", \
-                    "0.0446354000, 0.0545889000, 0.0750969000, 0.1125060000, 0.1910740000, 0.4666070000, 1.2242300000", \
-                    "0.0780454000, 0.0923737000, 0.1225850000, 0.1793160000, 0.2736300000, 0.4959980000, 1.2243100000", \
-                    "0.1437570000, 0.1638900000, 0.2069890000, 0.2898820000, 0.4320410000, 0.6793760000, 1.2755000000");
+                    values("0.0097961800, 0.0151976000, 0.0300702000, 0.0706560000, 0.1755150000, 0.4664210000, 1.2241300000", \
+                    "0.0104583000, 0.0153051000, 0.0300952000, 0.0706679000, 0.1755200000, 0.4664220000, 1.2241300000", \
+                    "0.0163892000, 0.0206986000, 0.0322071000, 0.0707181000, 0.1755300000, 0.4664300000, 1.2241300000", \
+                    "0.0265623000, 0.0331696000, 0.0465322000, 0.0770676000, 0.1755650000, 0.4664510000, 1.2241400000", \
+                    "0.0446087000, 0.0545715000, 0.0750845000, 0.1125020000, 0.1910700000, 0.4665930000, 1.2242200000", \
+                    "0.0780098000, 0.0923422000, 0.1225650000, 0.1793030000, 0.2736270000, 0.4959920000, 1.2242900000", \
+                    "0.1437010000, 0.1638470000, 0.2069560000, 0.2898620000, 0.4320290000, 0.6793720000, 1.2754900000");
                 }
             }
             internal_power () {
@@ -276,24 +276,24 @@ library ("uvmon__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0270347398, 0.0276526797, 0.0283742997, 0.0288597596, 0.0290807993, 0.0291725985, 0.0292139964", \
-                    "0.0263975398, 0.0268802997, 0.0276767997, 0.0284444996, 0.0288845993, 0.0290861985, 0.0291059964", \
-                    "0.0262988997, 0.0264963597, 0.0269879397, 0.0278098196, 0.0285101993, 0.0289061985, 0.0290699964", \
-                    "0.0270120597, 0.0269549997, 0.0269980197, 0.0273736795, 0.0280367993, 0.0285821985, 0.0288899964", \
-                    "0.0298376997, 0.0294008396, 0.0287746196, 0.0281955595, 0.0280583992, 0.0283373984, 0.0285659963", \
-                    "0.0378185395, 0.0367824595, 0.0350647195, 0.0328433393, 0.0307583991, 0.0294245983, 0.0287459962", \
-                    "0.0582298192, 0.0562967992, 0.0527142591, 0.0475862390, 0.0417419987, 0.0359711979, 0.0320039959");
+                    values("0.0269272798, 0.0275399997, 0.0282551397, 0.0287360996, 0.0289547993, 0.0290465985, 0.0290699964", \
+                    "0.0262947598, 0.0267731997, 0.0275630397, 0.0283242596, 0.0287603993, 0.0289601985, 0.0289799964", \
+                    "0.0261979197, 0.0263935797, 0.0268804797, 0.0276949796, 0.0283895993, 0.0287801985, 0.0289439964", \
+                    "0.0269126997, 0.0268545597, 0.0268948797, 0.0272651395, 0.0279197993, 0.0284597985, 0.0287639964", \
+                    "0.0297401397, 0.0293023796, 0.0286741796, 0.0280920595, 0.0279485992, 0.0282203984, 0.0284399963", \
+                    "0.0377234995, 0.0366859795, 0.0349664395, 0.0327428993, 0.0306539991, 0.0293147983, 0.0286379962", \
+                    "0.0581376592, 0.0562017592, 0.0526183191, 0.0474879590, 0.0416411987, 0.0358667979, 0.0318959959");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("-0.0084612862, -0.0077563030, -0.0068977163, -0.0063171264, -0.0060570206, -0.0059479653, -0.0059106411", \
-                    "-0.0096938442, -0.0089831010, -0.0078538123, -0.0068287124, -0.0062802826, -0.0060362273, -0.0059427071", \
-                    "-0.0105356742, -0.0100867950, -0.0090630043, -0.0077145704, -0.0067357966, -0.0062291033, -0.0060235331", \
-                    "-0.0105461402, -0.0104192451, -0.0099118203, -0.0087835984, -0.0074810766, -0.0065803093, -0.0061670371", \
-                    "-0.0086315483, -0.0090148811, -0.0093529163, -0.0091986564, -0.0082937547, -0.0071367574, -0.0064319392", \
-                    "-0.0013931294, -0.0027378692, -0.0047873085, -0.0066853006, -0.0075838728, -0.0073236175, -0.0066603253", \
-                    "0.0185591513, 0.0159944525, 0.0111385972, 0.0045993952, -0.0008709521, -0.0043230258, -0.0055878036");
+                    values("-0.0084058642, -0.0077048230, -0.0068514023, -0.0062742864, -0.0060156386, -0.0059071413, -0.0058700331", \
+                    "-0.0096335802, -0.0089267970, -0.0078028543, -0.0067833704, -0.0062378206, -0.0059949713, -0.0059019371", \
+                    "-0.0104712702, -0.0100248930, -0.0090063583, -0.0076649084, -0.0066909406, -0.0061868753, -0.0059823311", \
+                    "-0.0104790542, -0.0103544451, -0.0098500083, -0.0087279604, -0.0074321166, -0.0065362093, -0.0061250971", \
+                    "-0.0085616723, -0.0089466071, -0.0092870543, -0.0091370424, -0.0082389087, -0.0070889854, -0.0063882892", \
+                    "-0.0013192790, -0.0026658692, -0.0047180265, -0.0066194566, -0.0075227988, -0.0072699775, -0.0066132193", \
+                    "0.0186369113, 0.0160702505, 0.0112115152, 0.0046687132, -0.0008052881, -0.0042629058, -0.0055351896");
                 }
             }
         }

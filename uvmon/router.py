@@ -47,20 +47,26 @@ def track_patch(rules, drawing, net, tracks_x, tracks_y):
 
 
 def stretch_pin(rules, drawing, net, tracks_y):
-    """Stretch each li1 rectangle of a pin up and down to hold the via pad on the next track row, where li.3 allows.
+    """Stretch each li1 rectangle of a pin to hold the via pad on the nearest track row beyond it, where li.3 allows.
 
-    A pin that spans two track rows gives the block's router crossings to choose from, and
-    room for the points that it takes between the tracks.
+    OpenROAD also takes points between the tracks, whose pad would hang over a pin as short as
+    a pad's li1; reaching a second track row gives it room. The shorter way is taken, to keep
+    the input capacitance low.
     """
     half = rules.nm("ct.1_a") // 2
     space = rules.nm("li.3")
     for piece in list(drawing.on("li1.drawing", net)):
+        trials = []
         below = [y for y in tracks_y if y + half < piece.y0]
         above = [y for y in tracks_y if y - half > piece.y1]
-        for trial in ([Rect("li1.drawing", piece.x0, below[-1] - half, piece.x1, piece.y0, net)] if below else []) + \
-                     ([Rect("li1.drawing", piece.x0, piece.y1, piece.x1, above[0] + half, net)] if above else []):
+        if below:
+            trials.append(Rect("li1.drawing", piece.x0, below[-1] - half, piece.x1, piece.y0, net))
+        if above:
+            trials.append(Rect("li1.drawing", piece.x0, piece.y1, piece.x1, above[0] + half, net))
+        for trial in sorted(trials, key=lambda rect: rect.height):
             if clear_of(drawing, trial, space):
                 drawing.add(trial.layer, trial.x0, trial.y0, trial.x1, trial.y1, net)
+                break
 
 
 def maximal_rectangles(boxes):

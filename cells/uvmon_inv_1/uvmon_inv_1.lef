@@ -14,7 +14,7 @@ MACRO uvmon_inv_1
     ANTENNAGATEAREA 0.241500 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.765 0.345 1.615 ;
+        RECT 0.145 0.765 0.345 1.325 ;
     END
   END A
   PIN VGND
