@@ -267,9 +267,10 @@ column. Every net that crosses such a column must do it on met1, which has five 
 between the rails on the router's grid, and the pad's own via takes part of one. The
 placement has 26 pads, and 10 of its 39 gate columns have six or seven nets crossing them.
 Other runs tried while the router was built did not settle either: a router grid of 0.14 um
-rows (seven met1 tracks), a third li1 track from single-cut straps, other step and via
-costs, slower growth of the sharing cost over 60 passes, and the long nets routed first on
-met1 over the rows (their pad stubs then wall the cell off). None of these is kept.
+rows (seven met1 tracks), a third li1 track from single-cut straps, with flat pads low in
+the channel so that one li1 track passes every pad, other step and via costs, slower growth
+of the sharing cost over 60 passes, and the long nets routed first on met1 over the rows
+(their pad stubs then wall the cell off). None of these is kept.
 
 For scale, sky130_fd_sc_hd__dfxtp_1 is 16 sites (20.02 um²). A Razor flop made of kit cells,
 dfxtp_1 for the main flop, dlxtp_1 for the shadow latch and xor2_1 for the comparison, is 35
