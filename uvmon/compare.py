@@ -19,7 +19,7 @@ from uvmon import models
 from uvmon.schematic import subcircuit_body
 from uvmon.sizing import rst_table
 from uvmon.models import LIBRARY, ModelError, SimulationError, model_lines, run_ngspice
-from uvmon.tech import read_toml
+from uvmon.tech import read_json, read_toml
 
 SETTINGS = Path(__file__).parent / "compare.toml"
 CONFIG = "signoff/uvmon.toml"
@@ -482,12 +482,7 @@ def result_file(settings, simulated, areas):
 
 def read_result(path=RESULT):
     path = Path(path)
-    if not path.is_file():
-        raise ComparisonError(f"comparison result {path} not found ({TARGET} writes it)")
-    try:
-        result = json.loads(path.read_text())
-    except json.JSONDecodeError as garbled:
-        raise ComparisonError(f"comparison result {path} is garbled: {garbled}") from None
+    result = read_json(path, "comparison result", ComparisonError, TARGET)
     try:
         for key in ("input_slew_ps", "fixed_load_fF"):
             _check_number(result[key], key, path)

@@ -17,7 +17,7 @@ from uvmon.liberty import LibertyError, read_library
 from uvmon.models import ModelError, SimulationError, model_lines, run_ngspice
 from uvmon.schematic import SchematicError, read_cdl, simulation_netlist, subcircuit_body
 from uvmon.sizing import rst_table
-from uvmon.tech import read_toml
+from uvmon.tech import read_json, read_toml
 
 SETTINGS = Path(__file__).parent / "flop_timing.toml"
 RUNS = ROOT / "build" / "flop_timing"
@@ -708,12 +708,7 @@ def _relative(path):
 
 def read_result(path=RESULT):
     path = Path(path)
-    if not path.is_file():
-        raise TimingError(f"flop timing result {path} not found ({TARGET} writes it)")
-    try:
-        result = json.loads(path.read_text())
-    except json.JSONDecodeError as garbled:
-        raise TimingError(f"flop timing result {path} is garbled: {garbled}") from None
+    result = read_json(path, "flop timing result", TimingError, TARGET)
     try:
         for name, expected in ((result["ours"], FIGURES), (result["kit"], KIT_FIGURES)):
             for corner in result["corners"]:

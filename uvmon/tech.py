@@ -1,5 +1,6 @@
 """Layer map and design-rule table of sky130A."""
 
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -48,6 +49,17 @@ def read_toml(path, what, error):
     except FileNotFoundError:
         raise error(f"{what} {path} not found") from None
     except tomllib.TOMLDecodeError as garbled:
+        raise error(f"{what} {path} is garbled: {garbled}") from None
+
+
+def read_json(path, what, error, writer):
+    """A JSON result as a dictionary; a missing or garbled file raises error, naming what it is and what writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what} {path} not found ({writer} writes it)")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as garbled:
         raise error(f"{what} {path} is garbled: {garbled}") from None
 
 

@@ -1,4 +1,5 @@
 import argparse
+import functools
 import html
 import os
 import re
@@ -721,6 +722,9 @@ def trace(table=RULES_FILE, kit=None, pdk_root=None, pdk=KIT):
     faults = []
     cell = {name: value for name, value in sections["row"].items() if name in CELL_KEYS}
 
+    # The magic and row sections both read Magic's tech file, which is read once.
+    magic_tech = functools.cache(lambda: MagicTech(kit.magic))
+
     def attempt(section, values, work):
         try:
             traces.extend(work())
@@ -734,14 +738,14 @@ def trace(table=RULES_FILE, kit=None, pdk_root=None, pdk=KIT):
                     lambda: trace_klayout(sections[section], KlayoutDeck(deck), section))
     if sections["magic"]:
         attempt("magic", sections["magic"],
-                lambda: trace_magic(sections["magic"], MagicTech(kit.magic), KlayoutDeck(kit.klayout)))
+                lambda: trace_magic(sections["magic"], magic_tech(), KlayoutDeck(kit.klayout)))
     if sections["model"]:
         attempt("model", sections["model"], lambda: trace_models(sections["model"], ModelFiles(kit.models)))
     cif = {name: value for name, value in sections["row"].items() if name in CIF_KEYS}
     site = {name: value for name, value in sections["row"].items() if name not in cell and name not in cif}
     attempt("row", site, lambda: trace_row(site, rules.grid / NM_PER_UM, kit))
     if cif:
-        attempt("row", cif, lambda: trace_cif(cif, MagicTech(kit.magic)))
+        attempt("row", cif, lambda: trace_cif(cif, magic_tech()))
     if cell:
         attempt("row", cell, lambda: trace_cell(cell, cell_boxes(kit.gds), kit.gds))
 
