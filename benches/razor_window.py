@@ -1,4 +1,7 @@
+import argparse
 import os
+import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -6,8 +9,9 @@ from pathlib import Path
 # signoff starts the script by its path, which puts benches/ on the path in place of the root
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from uvmon.models import MeasureError, read_measures  # noqa: E402
+from uvmon.models import ERROR, SPICEINIT, MeasureError, read_measures  # noqa: E402
 
+DECK = Path(__file__).resolve().with_suffix(".sp")
 RECORDS = "razor_window.txt"
 TABLE = "razor_window.csv"
 
@@ -74,6 +78,139 @@ class Run:
 
     def describe(self):
         return f"{self.clock_high_ps} ps high phase, {self.edge} D, arrival {self.arrival_ps} ps"
+
+
+# RUNS
+
+def sweep(first=SWEEP_FIRST_PS, last=WINDOW_LAST_PS, step=SWEEP_STEP_PS, extra=(MISSED_FIRST_PS,),
+          narrow_last=FALSE_ALARM_LAST_PS):
+    """Every run of the bench as (high phase in ps, level of D before its change, arrival in ps), in order.
+
+    The 20 ps steps from -1000 ps pass over 50 ps, the first arrival of the missed row, so it is
+    added. The 600 ps high phase is judged only on arrivals up to -300 ps, so it runs no later ones.
+    """
+    arrivals = [*range(first, last + 1, step), *extra]
+    runs = [(WIDE_HIGH_PS, old, arrival) for old in (0, 1) for arrival in arrivals]
+    runs += [(NARROW_HIGH_PS, old, arrival) for old in (0, 1) for arrival in arrivals if arrival <= narrow_last]
+    return runs
+
+
+# POOL
+
+def pool_size(requested, runs):
+    """Workers for a number of runs: the cores that this process may use, or the number asked for."""
+    workers = len(os.sched_getaffinity(0)) if requested is None else requested
+    if workers < 1:
+        raise WindowError(f"a pool of {workers} workers runs nothing")
+    return min(workers, runs)
+
+
+def shares(runs, workers):
+    """The runs cut in order into one part for each worker, the parts differing in length by one at most."""
+    if not 1 <= workers <= len(runs):
+        raise WindowError(f"{len(runs)} runs cannot be shared by {workers} workers")
+    size, longer = divmod(len(runs), workers)
+    parts, start = [], 0
+    for number in range(workers):
+        end = start + size + (number < longer)
+        parts.append(runs[start:end])
+        start = end
+    return parts
+
+
+def worker_deck(deck, runs, head):
+    """The bench deck with the lines of head after its title, and these runs in place of its own."""
+    lines = deck.splitlines()
+    text = "\n".join([lines[0], *head, *lines[1:]]) + "\n"
+    rows = [" ".join(f"({value})" if value < 0 else str(value) for value in run) for run in runs]
+    listed = "compose runs values " + "\n+ ".join(rows)
+    text, count = re.subn(r"^compose runs values .*(\n\+.*)*$", lambda _: listed, text, flags=re.MULTILINE)
+    if count != 1:
+        raise WindowError(f"{DECK.name} composes its runs {count} times, not once")
+    return text
+
+
+@dataclass
+class Worker:
+    number: int
+    first: int
+    runs: list
+    folder: Path
+
+    def __str__(self):
+        return f"worker {self.number} (runs {self.first} to {self.first + len(self.runs) - 1})"
+
+
+def start(worker, deck):
+    worker.folder.mkdir(parents=True, exist_ok=True)
+    (worker.folder / RECORDS).unlink(missing_ok=True)
+    (worker.folder / "run.sp").write_text(deck)
+
+    # ngspice takes a .spiceinit in its own folder over the one in SPICE_USERINIT_DIR, which signoff
+    # sets, so the kit's settings are written here only where that variable is not set.
+    init = worker.folder / ".spiceinit"
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        init.unlink(missing_ok=True)
+    else:
+        init.write_text("\n".join([*SPICEINIT, "set num_threads=1"]) + "\n")
+
+    with open(worker.folder / "run.log", "w") as log:
+        try:
+            return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=worker.folder, stdin=subprocess.DEVNULL,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise WindowError("ngspice is not on PATH") from None
+
+
+def collect(worker, code):
+    """The worker's records, or why it has none that can be counted."""
+    log = (worker.folder / "run.log").read_text(errors="replace")
+    errors = list(dict.fromkeys(line.strip() for line in log.splitlines() if ERROR.search(line)))
+    if code:
+        raise WindowError(f"{worker}: ngspice exited {code}: {'; '.join(errors[:4]) or 'no message'}")
+    if errors:
+        raise WindowError(f"{worker}: ngspice printed {'; '.join(errors[:4])}")
+    path = worker.folder / RECORDS
+    if not path.is_file():
+        raise WindowError(f"{worker} left no {RECORDS}")
+    text = path.read_text()
+    try:
+        blocks = _blocks(text)
+    except WindowError as error:
+        raise WindowError(f"{worker}: {error}") from None
+    if len(blocks) != len(worker.runs):
+        raise WindowError(f"{worker} recorded {len(blocks)} runs, not {len(worker.runs)}")
+    return text
+
+
+def simulate(folder, runs, workers, head):
+    """Run the sweep over a pool of ngspice processes and gather their records, in order, into one file."""
+    folder = Path(folder)
+    (folder / RECORDS).unlink(missing_ok=True)
+    deck = DECK.read_text()
+
+    pool, first = [], 1
+    for number, part in enumerate(shares(runs, workers), 1):
+        pool.append(Worker(number, first, part, folder / f"worker{number}"))
+        first += len(part)
+    decks = [worker_deck(deck, worker.runs, head) for worker in pool]
+
+    processes = []
+    try:
+        for worker, text in zip(pool, decks):
+            processes.append(start(worker, text))
+    finally:
+        codes = [process.wait() for process in processes]
+
+    texts, problems = [], []
+    for worker, code in zip(pool, codes):
+        try:
+            texts.append(collect(worker, code))
+        except WindowError as error:
+            problems.append(str(error))
+    if problems:
+        raise WindowError("; ".join(problems))
+    (folder / RECORDS).write_text("".join(texts))
 
 
 # READING
@@ -205,14 +342,33 @@ def report(counted):
     return lines
 
 
+def signoff_file(name):
+    value = os.environ.get(name)
+    if not value:
+        raise WindowError(f"{name} is not set; signoff sets it to the file that the decks include")
+    if not Path(value).is_file():
+        raise WindowError(f"{name} names {value}, which is not a file")
+    return value
+
+
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
+    parser = argparse.ArgumentParser(prog="razor_window", description="Detection window of uvmon_razordff_1.")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--workers", type=int, help="ngspice processes (default: the cores this process may use)")
+    parser.add_argument("--count-only", action="store_true", help=f"count the {RECORDS} already in the folder")
+    options = parser.parse_args(argv[1:])
+    if not options.folder:
         print("razor_window: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    path = Path(folder) / RECORDS
+    folder = Path(options.folder)
+    path = folder / RECORDS
     supply = os.environ.get("SIGNOFF_VDD")
     try:
+        if not options.count_only:
+            head = [f'.include "{signoff_file(name)}"' for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+            runs = sweep()
+            simulate(folder, runs, pool_size(options.workers, len(runs)), head)
         if not path.is_file():
             raise WindowError(f"{path} not found; the deck wrote no measures")
         runs = read_runs(path.read_text())
@@ -220,7 +376,7 @@ def main(argv):
     except (WindowError, MeasureError, ValueError) as error:
         print(f"razor_window: {error}", file=sys.stderr)
         return 1
-    write_table(runs, Path(folder) / TABLE)
+    write_table(runs, folder / TABLE)
     print("\n".join(report(failures(runs))))
     return 0
 

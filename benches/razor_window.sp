@@ -4,8 +4,8 @@ Detection window of uvmon_razordff_1, one data change swept across the rising cl
 * CLK (its second one). Clock and data edges are straight ramps of 50 ps from 20% to 80% of VDD.
 * Each transient runs one whole clock cycle with D at its old value, so that Q, the shadow latch
 * and ERR start known whatever the power-up state, then R. D changes once, at the arrival.
-* Every run appends its measures to razor_window.txt in the run folder, as lines "m NAME = VALUE"
-* after a line "run", for benches/razor_window.py to count:
+* Every run appends its measures to razor_window.txt in the folder where ngspice runs, as lines
+* "m NAME = VALUE" after a line "run", for benches/razor_window.py to count:
 *   clock_high_ps, old, arrival_ps   what was asked
 *   arrival_measured_ps              D's crossing less R, from the waveforms
 *   vdd                              the supply
@@ -45,61 +45,51 @@ Cerr err 0 10f
 set num_threads=1
 echo "* uvmon_razordff_1 detection window" > razor_window.txt
 
-* ARRIVALS IN PS
-* The 600 ps high phase is judged only on arrivals up to -300 ps, so it runs no later ones.
-let first = -1000
-let last = 1500
-let step = 20
-let extra = 50
-let narrow_last = -300
-let count = (last - first) / step + 1
+* RUNS
+* benches/razor_window.py puts each worker's share of the sweep here, one run a line: the high
+* phase of the clock in ps, the level of D before its change and the arrival in ps. A negative
+* value is put in parentheses, because compose reads "0 -20" as 0 - 20.
+compose runs values 2000 0 0
+let count = length(runs) / 3
 
 * SWEEP
-foreach high 2000 600
-  foreach level 0 1
-    let index = 0
-    while index <= count
-      if index < count
-        let arrival = first + step * index
-      else
-        let arrival = extra
-      end
-      let index = index + 1
-      if $high = 2000 | arrival <= narrow_last
-        alterparam clock_high_ps = $high
-        alterparam old = $level
-        alterparam arrival_ps = $&arrival
-        reset
-        run
+let index = 0
+while index < count
+  let high = runs[3 * index]
+  let level = runs[3 * index + 1]
+  let arrival = runs[3 * index + 2]
+  let index = index + 1
+  alterparam clock_high_ps = $&high
+  alterparam old = $&level
+  alterparam arrival_ps = $&arrival
+  reset
+  run
 
-        * sample times from the measured edge
-        let half = v(vpwr)[0] / 2
-        meas tran edge when v(clk)=$&half rise=2 > /dev/null
-        meas tran data when v(d)=$&half cross=1 > /dev/null
-        let q_time = edge + 3.9n
-        let err_time = edge + 3n
-        let window_start = edge - 1n
-        let window_end = edge + 4n
-        meas tran q_end find v(q) at=$&q_time > /dev/null
-        meas tran err_end find v(err) at=$&err_time > /dev/null
-        meas tran err_max max v(err) from=$&window_start to=$&window_end > /dev/null
-        let arrival_measured = (data - edge) * 1e12
-        let supply = 2 * half
+  * sample times from the measured edge
+  let half = v(vpwr)[0] / 2
+  meas tran edge when v(clk)=$&half rise=2 > /dev/null
+  meas tran data when v(d)=$&half cross=1 > /dev/null
+  let q_time = edge + 3.9n
+  let err_time = edge + 3n
+  let window_start = edge - 1n
+  let window_end = edge + 4n
+  meas tran q_end find v(q) at=$&q_time > /dev/null
+  meas tran err_end find v(err) at=$&err_time > /dev/null
+  meas tran err_max max v(err) from=$&window_start to=$&window_end > /dev/null
+  let arrival_measured = (data - edge) * 1e12
+  let supply = 2 * half
 
-        * per-arrival record
-        echo run >> razor_window.txt
-        echo m clock_high_ps = $high >> razor_window.txt
-        echo m old = $level >> razor_window.txt
-        echo m arrival_ps = $&arrival >> razor_window.txt
-        echo m arrival_measured_ps = $&arrival_measured >> razor_window.txt
-        echo m vdd = $&supply >> razor_window.txt
-        echo m q_end = $&q_end >> razor_window.txt
-        echo m err_end = $&err_end >> razor_window.txt
-        echo m err_max = $&err_max >> razor_window.txt
-        destroy all
-      end
-    end
-  end
+  * per-arrival record
+  echo run >> razor_window.txt
+  echo m clock_high_ps = $&high >> razor_window.txt
+  echo m old = $&level >> razor_window.txt
+  echo m arrival_ps = $&arrival >> razor_window.txt
+  echo m arrival_measured_ps = $&arrival_measured >> razor_window.txt
+  echo m vdd = $&supply >> razor_window.txt
+  echo m q_end = $&q_end >> razor_window.txt
+  echo m err_end = $&err_end >> razor_window.txt
+  echo m err_max = $&err_max >> razor_window.txt
+  destroy all
 end
 .endc
 

@@ -95,13 +95,13 @@ Detection window
 
 The four razor rows of the specification come from one bench. ``benches/razor_window.sp``
 changes D once, at a swept arrival around the rising edge R of CLK, and records Q and ERR for
-every run. ``benches/razor_window.py`` then counts the records into the four figures. The
-deck's comments define the arrival, the edges, the loads (10 fF on Q and on ERR) and the
-sample times, and the script holds the limits of each row. Each transient first runs a whole
-clock cycle with D at its old value, so the latches start from known states whatever their
-power-up state.
+every run. ``benches/razor_window.py`` runs the deck and counts the records into the four
+figures. The deck's comments define the arrival, the edges, the loads (10 fF on Q and on ERR)
+and the sample times, and the script holds the list of runs and the limits of each row. Each
+transient first runs a whole clock cycle with D at its old value, so the latches start from
+known states whatever their power-up state.
 
-Each corner is one ngspice process on one thread, which loops over 326 transients:
+Each corner runs 326 transients:
 
 - 127 arrivals with the 4 ns, 50% clock, from -1000 ps to 1500 ps in 20 ps steps plus +50 ps,
   each with rising and with falling D;
@@ -131,10 +131,33 @@ A run counts as follows, with both data edges added in every row:
      - as false_alarms
 
 The largest v(ERR) is taken over every time point of the simulation, not at sample instants,
-so a short pulse of ERR in the cycle counts. The script stops with a message, and prints no
-figure, when a measure is missing, failed or garbled, when a row's arrival is absent at either
-edge, when the sweep steps more than 20 ps, or when D crossed VDD/2 more than 1 ps from the
-arrival asked for.
+so a short pulse of ERR in the cycle counts.
+
+The script is the bench's command in ``signoff/uvmon.toml``, and signoff starts it once for
+each corner. It cuts the list of runs, in order, into one share for each worker, and the shares
+differ in length by one run at most. Each worker is one ngspice process on one thread in its own
+folder (``worker1``, ``worker2`` and so on) of the run folder. Its deck is the bench deck with
+signoff's header and netlist included after the title and the worker's share listed in the
+control section, one run a line. All workers are started together, and the script waits for
+every one of them. It then reads their record files in worker order, joins them into
+``razor_window.txt`` and counts that file. Every transient is reset and starts from its own
+operating point, so the figures do not depend on the number of workers. The tests compare the
+records of a short sweep on a stand-in cell with one and with three workers.
+
+The pool has one worker for each core in the affinity mask of the process, so ``taskset``
+narrows it, and never more workers than runs. ``--workers N`` sets the number instead. Run by
+hand, the script needs SIGNOFF_HEADER and SIGNOFF_NETLIST to name the model and cell files that
+the decks include, and ``--count-only`` counts the ``razor_window.txt`` already in a run folder
+without simulating.
+
+The script stops with a message, and prints no figure, in these cases:
+
+- a worker's ngspice exits non-zero or prints an error, or the worker leaves no record file or
+  records another number of runs than its share (the message names each such worker and the
+  runs of its share);
+- a measure is missing, failed or garbled;
+- a row's arrival is absent at either edge, or the sweep steps more than 20 ps;
+- D crossed VDD/2 more than 1 ps from the arrival asked for.
 
 Results on the schematic
 ------------------------

@@ -1,5 +1,6 @@
 import csv
 import importlib.util
+import os
 import random
 import re
 import subprocess
@@ -29,39 +30,23 @@ spec.loader.exec_module(window)
 
 # BENCH TEXT
 
-def bench_value(name):
-    """A number that the deck's sweep sets with 'let NAME = VALUE'."""
-    found = re.findall(rf"^let {name} = (-?\d+)$", BENCH.read_text(), re.MULTILINE)
-    assert len(found) == 1, f"the bench sets {name} {len(found)} times"
-    return int(found[0])
-
-
-def bench_arrivals():
-    first, last, step = bench_value("first"), bench_value("last"), bench_value("step")
-    return list(range(first, last + 1, step)) + [bench_value("extra")]
-
-
 def substitute(text, pattern, replacement):
     changed, count = re.subn(pattern, lambda _: replacement, text, flags=re.MULTILINE)
     assert count == 1, f"the bench has {count} lines matching {pattern}"
     return changed
 
 
-def bench_deck(cell, *, corner=None, sweep=None, save=(), probes=(), tran=None):
-    """The bench as signoff would run it, with a cell, a shorter sweep and probes of our own.
+def bench_deck(cell, runs, *, corner=None, save=(), probes=(), tran=None):
+    """A worker's deck with a cell, a shorter list of runs and probes of our own.
 
-    Without a corner there are no models, which suits a stand-in cell. sweep gives first, last,
-    step and extra; probes are control lines run after each run's own measures.
+    Without a corner there are no models, which suits a stand-in cell. probes are control lines
+    run after each run's own measures.
     """
-    lines = BENCH.read_text().splitlines()
-    head = [lines[0]]
+    head = []
     if corner is not None:
         head += [*model_lines(corner.process), f".temp {corner.temp:g}"]
     head += [f".param vdd={corner.vdd if corner else VDD:g}", cell]
-    text = "\n".join(head + lines[1:]) + "\n"
-    if sweep is not None:
-        for name, value in zip(("first", "last", "step", "extra"), sweep):
-            text = substitute(text, rf"^let {name} = .*$", f"let {name} = {value}")
+    text = window.worker_deck(BENCH.read_text(), runs, head)
     if save:
         text = substitute(text, r"^\.save .*$", re.search(r"^\.save .*$", text, re.MULTILINE).group(0)
                           + " " + " ".join(save))
@@ -70,12 +55,6 @@ def bench_deck(cell, *, corner=None, sweep=None, save=(), probes=(), tran=None):
     if tran is not None:
         text = substitute(text, r"^\.tran .*$", tran)
     return text
-
-
-def rising_only(deck):
-    """The deck with the 50% clock and rising D alone."""
-    deck = substitute(deck, r"^foreach high .*$", "foreach high 2000")
-    return substitute(deck, r"^  foreach level .*$", "  foreach level 0")
 
 
 def schematic_cell():
@@ -105,13 +84,7 @@ def ideal(high, old, arrival):
 
 
 def sweep_runs():
-    runs = {}
-    for old in (0, 1):
-        for arrival in bench_arrivals():
-            runs[(window.WIDE_HIGH_PS, old, arrival)] = ideal(window.WIDE_HIGH_PS, old, arrival)
-            if arrival <= window.FALSE_ALARM_LAST_PS:
-                runs[(window.NARROW_HIGH_PS, old, arrival)] = ideal(window.NARROW_HIGH_PS, old, arrival)
-    return runs
+    return {key: ideal(*key) for key in window.sweep()}
 
 
 def write_records(folder, runs, order=None):
@@ -128,7 +101,8 @@ def post(folder, supply=None):
     environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder)}
     if supply is not None:
         environment["SIGNOFF_VDD"] = supply
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(SCRIPT), "--count-only"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
 
 
 def figures(output):
@@ -144,6 +118,7 @@ def counted(tmp_path, runs, order=None):
 
 
 ZERO = dict.fromkeys(window.FIGURES, 0)
+WIDE, NARROW = 2000, 600
 
 
 # SWEEP OF AN IDEAL FLOP
@@ -157,11 +132,13 @@ def test_ideal_flop_counts_nothing(tmp_path):
 
 
 def test_sweep_holds_each_limit_of_the_rows():
-    arrivals = bench_arrivals()
+    runs = window.sweep()
+    arrivals = [arrival for high, old, arrival in runs if (high, old) == (WIDE, 0)]
     for limit in (window.SWEEP_FIRST_PS, window.FALSE_ALARM_LAST_PS, window.MISSED_FIRST_PS, window.WINDOW_LAST_PS):
         assert limit in arrivals
-    assert bench_value("narrow_last") == window.FALSE_ALARM_LAST_PS
-    assert len(sweep_runs()) == 326
+    narrow = [arrival for high, old, arrival in runs if (high, old) == (NARROW, 1)]
+    assert max(narrow) == window.FALSE_ALARM_LAST_PS and len(narrow) == 36
+    assert len(arrivals) == 127 and len(set(runs)) == len(runs) == 326
 
 
 # LIMITS OF THE ROWS
@@ -174,9 +151,6 @@ def alarm(high, old, arrival):
 def unseen(high, old, arrival):
     """Q keeps its old level and ERR stays low."""
     return dict(high=high, old=old, arrival=arrival, q_end=old * VDD, err_end=0.0, err_max=0.0)
-
-
-WIDE, NARROW = 2000, 600
 
 
 @pytest.mark.parametrize(
@@ -333,6 +307,117 @@ def test_supply_of_the_corner_is_checked(tmp_path, supply, code):
     assert result.returncode == code, result.stderr
 
 
+# POOL
+
+@pytest.mark.parametrize("workers", [1, 2, 3, 326])
+def test_shares_cover_every_run_once(workers):
+    runs = window.sweep()
+    parts = window.shares(runs, workers)
+    assert len(parts) == workers and all(parts)
+    assert [run for part in parts for run in part] == runs
+    assert max(map(len, parts)) - min(map(len, parts)) <= 1
+
+
+@pytest.mark.parametrize("workers", [0, 327])
+def test_shares_beyond_the_runs_are_an_error(workers):
+    with pytest.raises(window.WindowError, match=f"shared by {workers} workers"):
+        window.shares(window.sweep(), workers)
+
+
+@pytest.mark.parametrize(
+    "requested, cores, expected",
+    [(None, 8, 8), (None, 2, 2), (None, 327, 326), (None, 326, 326), (None, 325, 325),
+     (3, 8, 3), (8, 3, 8), (327, 1, 326), (326, 1, 326)],
+)
+def test_pool_is_the_cores_or_the_count_asked_for_at_most_the_runs(monkeypatch, requested, cores, expected):
+    monkeypatch.setattr(window.os, "sched_getaffinity", lambda pid: set(range(cores)))
+    assert window.pool_size(requested, 326) == expected
+
+
+@pytest.mark.parametrize("requested", [0, -1])
+def test_pool_of_no_worker_is_an_error(requested):
+    with pytest.raises(window.WindowError, match=f"pool of {requested} workers"):
+        window.pool_size(requested, 326)
+
+
+@pytest.mark.parametrize("times", [0, 2])
+def test_deck_must_compose_its_runs_once(times):
+    line = re.search(r"^compose runs values .*$", BENCH.read_text(), re.MULTILINE).group(0)
+    deck = BENCH.read_text().replace(line, "\n".join([line] * times))
+    with pytest.raises(window.WindowError, match=f"composes its runs {times} times"):
+        window.worker_deck(deck, window.sweep(), [])
+
+
+def test_worker_deck_lists_one_run_a_line():
+    deck = window.worker_deck(BENCH.read_text(), [(WIDE, 0, -1000), (NARROW, 1, 50)], ["* head"])
+    assert deck.splitlines()[:2] == [BENCH.read_text().splitlines()[0], "* head"]
+    assert "\ncompose runs values 2000 0 (-1000)\n+ 600 1 50\nlet count" in deck
+
+
+def fake_command(folder, *options, worker=None, fault=None, header=True, ngspice=True):
+    """The command as signoff starts it, with a stand-in ngspice that records an ideal flop."""
+    tools = folder / "bin"
+    tools.mkdir(parents=True)
+    if ngspice:
+        fake = tools / "ngspice"
+        fake.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "fake_ngspice.py"}" "$@"\n')
+        fake.chmod(0o755)
+    (folder / "header.spice").write_text(f".param vdd={VDD}\n")
+    (folder / "cells.spice").write_text(stand_in("1n") + "\n")
+    environment = {"PATH": f"{tools}:/usr/bin:/bin" if ngspice else str(tools), "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD),
+                   "SIGNOFF_NETLIST": str(folder / "cells.spice")}
+    if header:
+        environment["SIGNOFF_HEADER"] = str(folder / "header.spice")
+    if fault:
+        environment |= {"FAKE_NGSPICE_WORKER": worker, "FAKE_NGSPICE_FAULT": fault}
+    return subprocess.run([sys.executable, str(SCRIPT), *options], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("options, workers", [((), None), (("--workers", "1"), 1), (("--workers", "3"), 3),
+                                              (("--workers", "400"), 326)])
+def test_command_gathers_every_worker_in_order(tmp_path, options, workers):
+    result = fake_command(tmp_path, *options)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == ZERO
+    runs = window.read_runs((tmp_path / window.RECORDS).read_text())
+    assert [(run.clock_high_ps, run.old, run.arrival_ps) for run in runs] == window.sweep()
+    expected = workers or min(len(os.sched_getaffinity(0)), 326)
+    assert len(list(tmp_path.glob("worker*/run.sp"))) == expected
+
+
+@pytest.mark.parametrize(
+    "fault, message",
+    [
+        ("exit", r"worker 2 \(runs 110 to 218\): ngspice exited 3"),
+        ("error", r"worker 2 \(runs 110 to 218\): ngspice printed Error: no such vector"),
+        ("none", r"worker 2 \(runs 110 to 218\) left no razor_window.txt"),
+        ("empty", r"worker 2 \(runs 110 to 218\) recorded 0 runs, not 109"),
+        ("short", r"worker 2 \(runs 110 to 218\) recorded 108 runs, not 109"),
+    ],
+)
+def test_failed_worker_fails_the_command(tmp_path, fault, message):
+    result = fake_command(tmp_path, "--workers", "3", worker="worker2", fault=fault)
+    assert result.returncode == 1
+    assert re.search(message, result.stderr), result.stderr
+    assert "worker 1" not in result.stderr and "worker 3" not in result.stderr
+    assert " = " not in result.stdout
+    assert not (tmp_path / window.RECORDS).exists()
+
+
+def test_command_needs_the_header_of_signoff(tmp_path):
+    result = fake_command(tmp_path, header=False)
+    assert result.returncode == 1
+    assert "SIGNOFF_HEADER is not set" in result.stderr
+    assert not list(tmp_path.glob("worker*"))
+
+
+def test_command_without_ngspice_is_an_error(tmp_path):
+    result = fake_command(tmp_path, "--workers", "2", ngspice=False)
+    assert result.returncode == 1
+    assert "ngspice is not on PATH" in result.stderr
+
+
 # STAND-IN CELL IN NGSPICE
 
 def stand_in(start, width="40p"):
@@ -346,7 +431,7 @@ def stand_in(start, width="40p"):
     ])
 
 
-SHORT_SWEEP = (-320, -280, 20, 50)
+SHORT_SWEEP = window.sweep(first=-320, last=-280, step=20, extra=(50,))
 
 
 @pytest.mark.parametrize(
@@ -355,7 +440,7 @@ SHORT_SWEEP = (-320, -280, 20, 50)
 )
 def test_err_pulse_between_the_samples_is_a_false_alarm(start, alarms):
     folder = BUILD / f"pulse_{start}"
-    printed = run_ngspice(bench_deck(stand_in(start), sweep=SHORT_SWEEP), folder)
+    printed = run_ngspice(bench_deck(stand_in(start), SHORT_SWEEP), folder)
     assert not re.search(r"^\s*\S+\s*=\s*\S+\s*$", printed, re.MULTILINE), "the deck printed a figure of its own"
     runs = window.read_runs((folder / window.RECORDS).read_text())
     assert len(runs) == 12
@@ -367,10 +452,24 @@ def test_err_pulse_between_the_samples_is_a_false_alarm(start, alarms):
 def test_short_sweep_fails_the_sweep_check():
     folder = BUILD / "pulse_1n"
     if not (folder / window.RECORDS).is_file():
-        run_ngspice(bench_deck(stand_in("1n"), sweep=SHORT_SWEEP), folder)
+        run_ngspice(bench_deck(stand_in("1n"), SHORT_SWEEP), folder)
     result = post(folder)
     assert result.returncode == 1
     assert "lacks the arrivals [-1000, 1500]" in result.stderr
+
+
+def test_short_sweep_counts_the_same_with_one_and_three_workers():
+    head = [f".param vdd={VDD}", stand_in("1n")]
+    found = []
+    for workers in (1, 3):
+        folder = BUILD / f"pool_{workers}"
+        window.simulate(folder, SHORT_SWEEP, workers, head)
+        for number, part in enumerate(window.shares(SHORT_SWEEP, workers), 1):
+            assert len(window.read_runs((folder / f"worker{number}" / window.RECORDS).read_text())) == len(part)
+        runs = window.read_runs((folder / window.RECORDS).read_text())
+        found.append((runs, {name: len(each) for name, each in window.failures(runs).items()}))
+    assert found[0] == found[1]
+    assert found[0][1] == {"false_alarms": 4, "narrow_false_alarms": 4, "missed": 2, "silent_errors": 0}
 
 
 # SCHEMATIC AGAINST THE HAND TRACE
@@ -409,9 +508,9 @@ def traced():
             ]
     folder = BUILD / "hand_trace"
     (folder / "trace.txt").unlink(missing_ok=True)
-    deck = bench_deck(schematic_cell(), corner=typical(), sweep=(arrivals[0], arrivals[0], 20, arrivals[1]),
+    deck = bench_deck(schematic_cell(), [(WIDE, 0, arrival) for arrival in arrivals], corner=typical(),
                       save=[NODES[node] for node in ("hb", "x", "s", "e")], probes=probes)
-    run_ngspice(rising_only(deck), folder)
+    run_ngspice(deck, folder)
     names = [probe_name(node, row) for row in rows for node in NODES]
     levels = read_measures((folder / "trace.txt").read_text(), names, lambda name: "hand-trace probe")
     runs = window.read_runs((folder / window.RECORDS).read_text())
@@ -454,9 +553,9 @@ def test_shadow_on_the_master_phase_is_a_false_alarm(tmp_path):
     (copy / SCHEMATIC.relative_to(ROOT)).write_text(SCHEMATIC.read_text())
     subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT)], cwd=copy, check=True)
     folder = BUILD / "shadow_same_clock"
-    deck = bench_deck(simulation_netlist(copy / SCHEMATIC.relative_to(ROOT), CELL), corner=typical(),
-                      sweep=(0, -20, 20, -500))
-    run_ngspice(rising_only(deck), folder)
+    deck = bench_deck(simulation_netlist(copy / SCHEMATIC.relative_to(ROOT), CELL), [(WIDE, 0, -500)],
+                      corner=typical())
+    run_ngspice(deck, folder)
     [run] = window.read_runs((folder / window.RECORDS).read_text())
     assert not run.q_wrong and run.err_low and run.err_raised
     assert [len(runs) for runs in window.failures([run]).values()] == [1, 0, 0, 0]
@@ -480,9 +579,9 @@ def test_crossings_hold_at_a_finer_step():
     for step in ("5p", "1p"):
         folder = BUILD / f"step_{step}"
         (folder / "crossings.txt").unlink(missing_ok=True)
-        deck = bench_deck(schematic_cell(), corner=typical(), sweep=(0, -20, 20, 500), probes=probes,
+        deck = bench_deck(schematic_cell(), [(WIDE, 0, 500)], corner=typical(), probes=probes,
                           tran=f".tran 1p {tran.group(1)} 0 {step}")
-        run_ngspice(rising_only(deck), folder)
+        run_ngspice(deck, folder)
         text = (folder / "crossings.txt").read_text()
         crossings.append(read_measures(text, ["q_delay", "err_delay"], lambda name: f"crossing at {step}"))
     coarse, fine = crossings
