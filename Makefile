@@ -4,6 +4,9 @@ PY := $(VENV)/bin/python
 # Cells with a layout recipe; a cell whose schematic is still being designed has none yet
 CELLS := $(sort $(dir $(wildcard cells/*/*.py)))
 CELL_NAMES := $(notdir $(patsubst %/,%,$(CELLS)))
+# Cells with Liberty, a generated Verilog model and a datasheet; the Razor flop has a layout
+# and a functional model only until its clocked arcs are characterised
+LIBERTY_CELLS := $(filter-out uvmon_razordff_1,$(CELL_NAMES))
 CONFIG := signoff/uvmon.toml
 TIMED = @scripts/timed
 
@@ -32,10 +35,10 @@ extract: layout
 	$(TIMED) extract signoff extract $(CONFIG) $(CELL_NAMES)
 
 liberty: extract
-	$(TIMED) liberty $(PY) -m uvmon.characterise $(JOBS_FLAG) $(CELL_NAMES)
+	$(TIMED) liberty $(PY) -m uvmon.characterise $(JOBS_FLAG) $(LIBERTY_CELLS)
 
 verilog: liberty
-	$(TIMED) verilog $(PY) -m uvmon.verilog $(CELL_NAMES)
+	$(TIMED) verilog $(PY) -m uvmon.verilog $(LIBERTY_CELLS)
 
 # COMPARISON WITH THE KIT'S CELLS
 # The kit's counterparts are extracted here as well. The note's second opinions read our
@@ -45,19 +48,20 @@ comparison: liberty
 
 # DATASHEETS
 datasheets: liberty comparison
-	$(TIMED) datasheets $(PY) -m uvmon.datasheet --out build/datasheet $(CELL_NAMES)
+	$(TIMED) datasheets $(PY) -m uvmon.datasheet --out build/datasheet $(LIBERTY_CELLS)
 
 # Refreshes the committed LEF, Liberty, Verilog and datasheets from the rebuilt ones.
 views: verilog datasheets
-	for name in $(CELL_NAMES); do \
-		cp build/lef/$$name.lef build/verilog/$$name.v build/datasheet/$$name/$$name*.md build/datasheet/$$name/$$name*.svg cells/$$name/; \
+	for name in $(CELL_NAMES); do cp build/lef/$$name.lef cells/$$name/; done
+	for name in $(LIBERTY_CELLS); do \
+		cp build/verilog/$$name.v build/datasheet/$$name/$$name*.md build/datasheet/$$name/$$name*.svg cells/$$name/; \
 	done
 	mkdir -p lib && cp build/lib/*.lib lib/
 
-# Access points of OpenROAD's pin access on each signal pin, beside the kit's inv_1
+# Access points of OpenROAD's pin access on each signal and clock pin, beside the kit's inv_1 and dfxtp_1
 access: layout
 	openroad -python -exit $(if $(JOBS),-threads $(JOBS)) scripts/pin_access.py \
-		$(foreach name,$(CELL_NAMES),--lef build/lef/$(name).lef) sky130_fd_sc_hd__inv_1 $(CELL_NAMES)
+		$(foreach name,$(CELL_NAMES),--lef build/lef/$(name).lef) sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 $(CELL_NAMES)
 
 # ROUTED BLOCK
 block: liberty

@@ -13,6 +13,7 @@ from uvmon.router import covered  # noqa: E402
 
 SITE_GAP = 10  # empty sites on either side of each cell
 ROUTING_LAYERS = "met1-met5"  # MIN_ROUTING_LAYER and MAX_ROUTING_LAYER of the platform
+SIGNALS = ("SIGNAL", "CLOCK")  # pins that the block's router reaches
 
 
 def fail(message):
@@ -22,7 +23,7 @@ def fail(message):
 def parse(argv):
     parser = argparse.ArgumentParser(
         prog="openroad -python -exit scripts/pin_access.py",
-        description="Count the access points that OpenROAD's pin access finds on each signal pin "
+        description="Count the access points that OpenROAD's pin access finds on each signal and clock pin "
                     "of row cells, each placed alone in a row.")
     parser.add_argument("cells", nargs="+", help="cell names, from the kit's LEF or from --lef")
     parser.add_argument("--lef", action="append", default=[], help="a cell LEF to read after the kit's")
@@ -63,7 +64,7 @@ def place(db, block, names):
         master = db.findMaster(name)
         if master is None:
             fail(f"cell {name} is in none of the LEFs read")
-        if not any(mterm.getSigType() == "SIGNAL" for mterm in master.getMTerms()):
+        if not any(mterm.getSigType() in SIGNALS for mterm in master.getMTerms()):
             fail(f"cell {name} has no signal pin")
         if master.getSite() is None:
             fail(f"cell {name} names no site that the LEFs define")
@@ -81,7 +82,7 @@ def place(db, block, names):
         inst.setLocation(x, 0)
         inst.setPlacementStatus("PLACED")
         for iterm in inst.getITerms():
-            if iterm.getMTerm().getSigType() == "SIGNAL":
+            if iterm.getMTerm().getSigType() in SIGNALS:
                 iterm.connect(odb.dbNet_create(block, f"cell{index}_{iterm.getMTerm().getName()}"))
         placed[name] = (master, (x, 0))
         x += master.getWidth() + gap
@@ -131,7 +132,7 @@ def main(argv):
 
     # COUNT
     points = {(name, mterm.getName()): [] for name, (master, _) in placed.items()
-              for mterm in master.getMTerms() if mterm.getSigType() == "SIGNAL"}
+              for mterm in master.getMTerms() if mterm.getSigType() in SIGNALS}
     crossings = {}
     for layer in db.getTech().getLayers():
         grid = block.findTrackGrid(layer)
@@ -144,7 +145,7 @@ def main(argv):
         mterm = mpin.getMTerm()
         key = (mterm.getMaster().getName(), mterm.getName())
         if key not in points:
-            fail(f"access point on {key[0]} {key[1]}, which is no signal pin of a placed cell")
+            fail(f"access point on {key[0]} {key[1]}, which is no signal or clock pin of a placed cell")
         layer = access.getLayer().getName()
         if layer not in pads:
             fail(f"via {arguments.via} has no pad on {layer}, where {key[0]} {key[1]} is accessed")
