@@ -230,16 +230,19 @@ def test_rebuild_is_byte_identical(tmp_path):
 
 
 # ROUTER
-def test_track_patch_widens_a_pin_to_a_track(rules):
+def test_access_point_is_reached_with_the_least_li1(rules):
     drawing = Drawing()
     drawing.add("li1.drawing", 300, 700, 470, 1400, "A")
-    assert router.track_patch(rules, drawing, "A", [230, 690], [850, 1190]) == (230, 850)
+    x, y, area = router.reserve_access(rules, drawing, "A", [230, 690], [850, 1190], 1380)
+    assert (x, y) == (230, 1190)
     assert any(rect.x0 <= 230 - rules.nm("li.1") // 2 for rect in drawing.on("li1.drawing", "A"))
+    assert area.net == "A" and area.x0 < 230 < area.x1 and area.y0 < 1190 < area.y1
     crowded = Drawing()
     crowded.add("li1.drawing", 300, 700, 470, 1400, "A")
     crowded.add("li1.drawing", 0, 0, 100, 2000, "B")
     crowded.add("li1.drawing", 600, 0, 700, 2000, "C")
-    assert router.track_patch(rules, crowded, "A", [230, 690], [850, 1190]) is None
+    with pytest.raises(router.RoutingError, match="pin A has no access point"):
+        router.reserve_access(rules, crowded, "A", [230, 690], [850, 1190], 1380)
 
 
 def test_pad_access_grows_a_strip_over_its_pads(rules):
@@ -333,3 +336,70 @@ def test_lef_has_the_kit_header_and_footer(tmp_path):
     lines = (tmp_path / "lef" / "uvmon_inv_1.lef").read_text().splitlines()
     assert lines[:4] == ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;', '  BUSBITCHARS "[]" ;', "MACRO uvmon_inv_1"]
     assert lines[-2:] == ["END uvmon_inv_1", "END LIBRARY"]
+
+
+def lef_layer_boxes(block, layer):
+    """RECTs under one LAYER of a PORT or OBS block, in nm."""
+    section = re.search(rf"LAYER {layer} ;\n(.*?)(?=\n\s*(?:LAYER|END)\b|\Z)", block, re.S)
+    if not section:
+        return []
+    return [tuple(round(float(value) * 1000) for value in match)
+            for match in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", section[1])]
+
+
+def lef_block(text, start, end):
+    block = re.search(rf"^  {start}$(.*?)^  {end}$", text, re.M | re.S)
+    assert block, f"no {start}"
+    return block[1]
+
+
+def clocked_inverter(tmp_path, clocks):
+    """uvmon_inv_1 with a CLOCKS entry in its recipe, as a cell folder under tmp_path."""
+    folder = tmp_path / "cell" / "uvmon_inv_1"
+    folder.mkdir(parents=True)
+    source = ROOT / "cells" / "uvmon_inv_1"
+    (folder / "uvmon_inv_1.cdl").write_text((source / "uvmon_inv_1.cdl").read_text())
+    (folder / "uvmon_inv_1.py").write_text((source / "uvmon_inv_1.py").read_text() + f"CLOCKS = {clocks!r}\n")
+    return folder
+
+
+def test_recipe_clock_is_written_as_use_clock(tmp_path):
+    build_into(tmp_path / "out", clocked_inverter(tmp_path, ["A"]))
+    lef = (tmp_path / "out" / "lef" / "uvmon_inv_1.lef").read_text()
+    assert "    USE CLOCK ;" in lef_block(lef, "PIN A", "END A")
+    assert "    USE SIGNAL ;" in lef_block(lef, "PIN Y", "END Y")
+
+
+@pytest.mark.parametrize("clock", ["Y", "CK"])
+def test_clock_that_is_no_input_is_refused(tmp_path, clock):
+    with pytest.raises(cell.BuildError, match=f"clock {clock} is not an input of uvmon_inv_1"):
+        build_into(tmp_path / "out", clocked_inverter(tmp_path, [clock]))
+
+
+def test_refused_clock_leaves_nothing_written(tmp_path):
+    with pytest.raises(cell.BuildError):
+        build_into(tmp_path / "out", clocked_inverter(tmp_path, ["Y"]))
+    assert written(tmp_path / "out") == []
+
+
+def test_pin_met1_is_written_under_its_pin(tmp_path, rules):
+    _, schematic, recipe = cell.load(ROOT / "cells" / "uvmon_inv_1")
+    drawing, width, inputs, outputs = cell.draw(rules, schematic, recipe)
+    drawing.add("met1.drawing", 300, 1000, 700, 1140, "Y")
+    drawing.add("met1.drawing", 300, 1500, 700, 1640, "n1")
+    path = tmp_path / "uvmon_inv_1.lef"
+    cell.write_lef(rules, drawing, "uvmon_inv_1", width, inputs, outputs, path)
+    lef = path.read_text()
+    assert (300, 1000, 700, 1140) in lef_layer_boxes(lef_block(lef, "PIN Y", "END Y"), "met1")
+    obstructions = lef_layer_boxes(lef_block(lef, "OBS", "END"), "met1")
+    assert (300, 1000, 700, 1140) not in obstructions
+    assert (300, 1500, 700, 1640) in obstructions
+
+
+@pytest.mark.xfail(strict=True, reason="uvmon_inv_4 now routes Y on li1 alone, so its LEF has no pin met1 to check")
+def test_inverter_output_met1_is_under_its_pin(tmp_path):
+    build_into(tmp_path, ROOT / "cells" / "uvmon_inv_4")
+    lef = (tmp_path / "lef" / "uvmon_inv_4.lef").read_text()
+    metal = lef_layer_boxes(lef_block(lef, "PIN Y", "END Y"), "met1")
+    assert metal
+    assert not set(metal) & set(lef_layer_boxes(lef_block(lef, "OBS", "END"), "met1"))

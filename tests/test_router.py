@@ -1,3 +1,4 @@
+import heapq
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -107,9 +108,11 @@ def pieces(drawing, net):
     parent = {node: node for node in nodes}
 
     def find(node):
-        while parent[node] != node:
+        for _ in range(len(parent)):
+            if parent[node] == node:
+                return node
             node = parent[node]
-        return node
+        raise AssertionError(f"the pieces of {net} form a loop")
 
     for cut in drawing.on("mcon.drawing", net):
         centre = [((cut.x0 + cut.x1) / 2, (cut.y0 + cut.y1) / 2)]
@@ -177,3 +180,216 @@ def test_loader_refuses_a_box_off_the_grid(rules, tmp_path):
     path.write_text("width = 2.76\n[terminals]\nA = [[0.175, 1.19, 0.347, 1.36]]\n")
     with pytest.raises(CaseError, match="off the 5 nm grid"):
         load_case(path, rules.grid)
+
+
+# LOOP BOUNDS
+class PadRules(Rules):
+    """The kit's rules with another mcon size, one that the rule table itself would refuse."""
+
+    def __init__(self, cut):
+        super().__init__()
+        self.cut = cut
+
+    def nm(self, name):
+        return self.cut if name == "ct.1_a" else super().nm(name)
+
+
+def strip():
+    drawing = Drawing()
+    drawing.add("li1.drawing", 155, 800, 325, 1325, "A")
+    return drawing
+
+
+@pytest.mark.parametrize("cut", [-170, 0, 1])
+def test_pad_access_refuses_a_pad_that_is_not_positive(cut):
+    with pytest.raises(router.RoutingError, match=f"half-width of {cut // 2} nm"):
+        router.pad_access(PadRules(cut), strip(), "A", [230], [850, 1190], 1380)
+
+
+def test_pad_access_takes_the_smallest_pad():
+    assert router.pad_access(PadRules(2), strip(), "A", [230], [850, 1190], 1380) == []
+
+
+def pad_steps_taken(rules, monkeypatch, spare):
+    """pad_access on a pin whose two crossings are refused in a step each, allowed spare steps beyond
+    pad_steps(); returns the refused crossings, pad_steps() and the steps taken."""
+    steps = router.pad_steps([165], [1100, 1300])
+    taken = []
+    grow = router.maximal_rectangles
+
+    def counted(boxes):
+        taken.append(boxes)
+        return grow(boxes)
+
+    monkeypatch.setattr(router, "pad_steps", lambda tracks_x, tracks_y: steps + spare)
+    monkeypatch.setattr(router, "maximal_rectangles", counted)
+    drawing = Drawing()
+    drawing.add("li1.drawing", 90, 1000, 260, 1400, "A")
+    return router.pad_access(rules, drawing, "A", [165], [1100, 1300], 1380), steps, len(taken)
+
+
+def test_pad_access_may_use_every_step(rules, monkeypatch):
+    refused, steps, taken = pad_steps_taken(rules, monkeypatch, 0)
+    assert refused == [(165, 1100), (165, 1300)]
+    assert taken == steps == 3
+
+
+def test_pad_access_raises_one_step_short(rules, monkeypatch):
+    with pytest.raises(router.RoutingError, match="net A: via pads still uncovered after 2 steps"):
+        pad_steps_taken(rules, monkeypatch, -1)
+
+
+class CountingHeap:
+    """heapq, counting the entries that each search takes off its queue."""
+
+    heappush = staticmethod(heapq.heappush)
+
+    def __init__(self):
+        self.pops = []
+
+    def heapify(self, queue):
+        self.pops.append(0)
+        heapq.heapify(queue)
+
+    def heappop(self, queue):
+        self.pops[-1] += 1
+        return heapq.heappop(queue)
+
+
+def walled_search(rules, monkeypatch):
+    """The walled_li1 case, the drawing that its one search routes and the queue entries it takes."""
+    case = load_case(CASES / "walled_li1.toml", rules.grid)
+    counter = CountingHeap()
+    monkeypatch.setattr(router, "heapq", counter)
+    drawing, nets = case_drawing(case)
+    route(rules, drawing, nets, case.width)
+    monkeypatch.setattr(router, "heapq", heapq)
+    assert len(counter.pops) == 1
+    columns = len(range(FIRST_COLUMN, case.width, rows.half_step(rules)))
+    assert counter.pops[0] < router.search_pops(columns, len(rows.route_rows(rules)), 1)
+    return case, drawing, counter.pops[0]
+
+
+def test_search_may_take_its_whole_count(rules, monkeypatch):
+    case, drawing, needed = walled_search(rules, monkeypatch)
+    monkeypatch.setattr(router, "search_pops", lambda *sizes: needed)
+    again, nets = case_drawing(case)
+    route(rules, again, nets, case.width)
+    assert again.rects == drawing.rects
+
+
+def test_search_raises_one_entry_short(rules, monkeypatch):
+    case, _, needed = walled_search(rules, monkeypatch)
+    monkeypatch.setattr(router, "search_pops", lambda *sizes: needed - 1)
+    short, nets = case_drawing(case)
+    with pytest.raises(router.RoutingError, match=f"net A: the path search is still open after {needed - 1} steps"):
+        route(rules, short, nets, case.width)
+
+
+# ACCESS POINTS
+ACCESS = (690, 1190)
+
+
+def holding_pin(rules, shrink=0):
+    """A pin A whose li1 is the via pad at ACCESS, less shrink nm on its right."""
+    drawing = Drawing()
+    pad = router.access_via(rules, *ACCESS, "A")[1]
+    drawing.add("li1.drawing", pad.x0, pad.y0, pad.x1 - shrink, pad.y1, "A")
+    return drawing
+
+
+def test_keepout_reaches_the_next_met1_track(rules):
+    x, y = ACCESS
+    near = rules.nm("ct.1_a") // 2 + rules.nm("m1.5")
+    reach = rules.nm("met1_pitch_x") + rules.nm("m1m2_pad_length") // 2
+    right, left = router.keepout(rules, x, y, 1, "A"), router.keepout(rules, x, y, -1, "A")
+    assert (right.x0, right.x1) == (x - near, x + reach) == (545, 1190)
+    assert (left.x0, left.x1) == (x - reach, x + near) == (190, 835)
+    assert (right.y0, right.y1) == (left.y0, left.y1)
+    assert right.y0 < y < right.y1 and right.net == left.net == "A"
+
+
+@pytest.mark.parametrize("place", ["right", "above"])
+@pytest.mark.parametrize("gap, fails", [(140, False), (135, True)])
+def test_check_access_keeps_m12_from_the_keepout(rules, place, gap, fails):
+    area = router.keepout(rules, *ACCESS, 1, "A")
+    drawing = holding_pin(rules)
+    if place == "right":
+        drawing.add("met1.drawing", area.x1 + gap, area.y0, area.x1 + gap + 140, area.y1, "B")
+    else:
+        drawing.add("met1.drawing", area.x0, area.y1 + gap, area.x1, area.y1 + gap + 140, "B")
+    points = {"A": (*ACCESS, area)}
+    if fails:
+        with pytest.raises(router.RoutingError, match=r"met1 of B comes within 140 nm of the access point "
+                                                      r"\(0\.69, 1\.19\) of pin A"):
+            router.check_access(rules, drawing, points)
+    else:
+        router.check_access(rules, drawing, points)
+
+
+def test_check_access_allows_the_pins_own_met1(rules):
+    area = router.keepout(rules, *ACCESS, 1, "A")
+    drawing = holding_pin(rules)
+    drawing.add("met1.drawing", area.x0, area.y0, area.x1, area.y1, "A")
+    router.check_access(rules, drawing, {"A": (*ACCESS, area)})
+
+
+@pytest.mark.parametrize("shrink, fails", [(0, False), (5, True)])
+def test_check_access_needs_the_via_pad_on_the_pin(rules, shrink, fails):
+    points = {"A": (*ACCESS, router.keepout(rules, *ACCESS, 1, "A"))}
+    if fails:
+        with pytest.raises(router.RoutingError, match=r"pin A does not hold the via pad at its access point "
+                                                      r"\(0\.69, 1\.19\)"):
+            router.check_access(rules, holding_pin(rules, shrink), points)
+    else:
+        router.check_access(rules, holding_pin(rules, shrink), points)
+
+
+def test_check_access_refuses_a_pin_without_li1(rules):
+    with pytest.raises(router.RoutingError, match="pin A does not hold the via pad"):
+        router.check_access(rules, Drawing(), {"A": (*ACCESS, router.keepout(rules, *ACCESS, 1, "A"))})
+
+
+@pytest.mark.parametrize("tracks_x", [[690, 1150], [1150, 690]])
+def test_access_prefers_a_crossing_the_pin_holds(rules, tracks_x):
+    # The second piece is centred on the crossing at x = 1150 but is 70 nm narrower than its via pad.
+    drawing = holding_pin(rules)
+    drawing.add("li1.drawing", 1100, 900, 1200, 1480, "A")
+    before = list(drawing.rects)
+    x, y, area = router.reserve_access(rules, drawing, "A", tracks_x, [ACCESS[1]], 2760)
+    assert (x, y) == ACCESS
+    assert drawing.rects == before
+
+    # Alone, the crossing at 1150 serves once the pin grows
+    x, y, area = router.reserve_access(rules, drawing, "A", [1150], [ACCESS[1]], 2760)
+    assert (x, y) == (1150, ACCESS[1])
+    assert len(drawing.rects) > len(before)
+
+
+def shut(rules, drawing, side):
+    """met1 of net B 5 nm short of m1.2 beyond the end of the keep-out on one side of ACCESS."""
+    area = router.keepout(rules, *ACCESS, side, "A")
+    if side > 0:
+        drawing.add("met1.drawing", area.x1 + 135, area.y0, area.x1 + 275, area.y1, "B")
+    else:
+        drawing.add("met1.drawing", area.x0 - 275, area.y0, area.x0 - 135, area.y1, "B")
+
+
+@pytest.mark.parametrize("blocked, side", [(1, -1), (-1, 1)])
+def test_access_takes_the_other_side_of_a_blocked_keepout(rules, blocked, side):
+    drawing = holding_pin(rules)
+    shut(rules, drawing, blocked)
+    x, y, area = router.reserve_access(rules, drawing, "A", [ACCESS[0]], [ACCESS[1]], 2760)
+    assert (x, y) == ACCESS
+    assert area == router.keepout(rules, *ACCESS, side, "A")
+    router.check_access(rules, drawing, {"A": (x, y, area)})
+
+
+def test_access_with_no_free_crossing_names_the_pin(rules):
+    drawing = holding_pin(rules)
+    for side in (1, -1):
+        shut(rules, drawing, side)
+    with pytest.raises(router.RoutingError, match=r"pin A has no access point free of met1"):
+        router.reserve_access(rules, drawing, "A", [ACCESS[0]], [ACCESS[1]], 2760)
+    with pytest.raises(router.RoutingError, match=r"pin A has no li1"):
+        router.reserve_access(rules, Drawing(), "A", [ACCESS[0]], [ACCESS[1]], 2760)

@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from uvmon import cell, placer, rows
+from uvmon import cell, frame, placer, rows
 from uvmon.devices import Drawing, Rect
 from uvmon.placer import Column, Device
 from uvmon.schematic import read_cdl
@@ -188,7 +188,8 @@ def test_pads_keep_clear_of_the_rails(rules, monkeypatch, name, from_rail):
     # With from_rail, the candidate rows start at the rails, so that every pad is tried next to them first.
     if from_rail:
         every_row, height = rows.route_rows(rules), rules.nm("height")
-        monkeypatch.setattr(rows, "pad_rows", lambda table: sorted(every_row, key=lambda y: min(y, height - y)))
+        monkeypatch.setattr(rows, "pad_forms", lambda table: [(y, flat) for y in sorted(every_row, key=lambda y: min(y, height - y))
+                                                              for flat in (False, True)])
     _, _, pads = pads_for(rules, LAYOUTS[name](rules))
     assert pad_faults(rules, pads) == []
 
@@ -221,3 +222,47 @@ def test_split_column_of_a_built_cell_has_two_lines_and_two_pads(tmp_path):
     poly_cuts = [cut for cut in licons if any(gdstk.inside([cut.points[0]], shape)[0] for shape in poly)]
     assert len(poly) == 3          # CK over the inverter, CK on the nfet, CKB on the pfet
     assert len(poly_cuts) == 3
+
+
+# CONTACTS
+def stack():
+    return [Column(nfet("MN0", "A", "VGND", "m"), None), Column(nfet("MN1", "B", "m", "Y"), None)]
+
+
+def contact_nets(rules, columns, ports):
+    drawing = Drawing()
+    drawn = rows.draw(rules, drawing, columns, [0] * len(columns), ports)
+    licons = [(rect.net, rect.x0) for rect in drawn.contact_licons]
+    assert licons == [(rect.net, rect.x0) for rect in drawn.straps]
+    assert sorted(licons) == sorted((rect.net, rect.x0) for rect in drawing.on("licon1.drawing"))
+    return [net for net, _ in sorted(licons, key=lambda licon: licon[1])]
+
+
+@pytest.mark.parametrize("ports, nets", [
+    (("Y",), ["VGND", "Y"]),
+    (("m", "Y"), ["VGND", "m", "Y"]),
+    ((), ["VGND"]),
+])
+def test_stack_node_gets_no_contact_but_a_port_does(rules, ports, nets):
+    # m only joins the two nfets, and Y, on a single contact, meets nothing else in the rows.
+    assert contact_nets(rules, stack(), ports) == nets
+
+
+def test_stack_node_that_a_gate_uses_keeps_its_contact(rules):
+    # m now gates MN2 as well; Y joins MN1 and MN2 and nothing else.
+    columns = stack() + [Column(nfet("MN2", "m", "Y", "VGND"), None)]
+    assert contact_nets(rules, columns, ()) == ["VGND", "m", "VGND"]
+
+
+def test_contact_is_one_licon_pushed_to_its_rail(rules):
+    size, enclosure, space = rules.nm("licon.3"), rules.nm("licon.5c"), rules.nm("li.3")
+    (n_bottom, _), (_, p_top) = frame.diffusion_spans(rules)
+    height, rail_li = rules.nm("height"), rules.nm("rail_li_width") // 2
+    cut, strap = rows.contact_span(rules, "n", True)
+    assert (cut, strap[0]) == ((n_bottom + enclosure, n_bottom + enclosure + size), 0)
+    cut, strap = rows.contact_span(rules, "n", False)
+    assert strap[0] - rail_li == space and cut[1] - cut[0] == size
+    cut, strap = rows.contact_span(rules, "p", True)
+    assert (cut, strap[1]) == ((p_top - enclosure - size, p_top - enclosure), height)
+    cut, strap = rows.contact_span(rules, "p", False)
+    assert cut == (p_top - enclosure - size, p_top - enclosure) and height - rail_li - strap[1] >= space

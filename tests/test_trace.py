@@ -214,3 +214,15 @@ def test_rules_off_grid_value():
     with pytest.raises(RuleError, match="site_width = 0.4625 um is off the 5 nm grid"):
         rules.nm("site_width")
     assert Rules().nm("site_width") == 460
+
+
+# VIA PAD OF THE BLOCK ROUTER
+
+def test_pad_length_one_grid_step_off(kit):
+    faults = faults_of("table_pad_off.toml", kit)
+    assert len(faults) == 1 and "m1m2_pad_length = 0.325" in faults[0] and "0.32" in faults[0]
+
+
+def test_pad_length_without_the_via(kit):
+    faults = faults_of("table_pad_off.toml", replace(kit, techlef=CASES / "novia.tlef"))
+    assert faults == ["[row] novia.tlef has no met1 pad in VIA M1M2_PR"]

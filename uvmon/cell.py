@@ -55,23 +55,6 @@ def device_kinds(rules, schematic):
     return kinds
 
 
-def cell_width(rules, drawing, extra_sites=0, npc=()):
-    """Width in whole sites that holds every shape with half its spacing, and the pfet gates hvtp.4 inside."""
-    margins = {"diff.drawing": rules.nm("difftap.3") // 2, "poly.drawing": rules.nm("poly.2") // 2,
-               "li1.drawing": rules.nm("li.3") // 2, "met1.drawing": rules.nm("m1.2") // 2,
-               "npc.drawing": rules.nm("npc.2") // 2}
-    extent = max(rect.x1 + margins[rect.layer] for rect in list(drawing.rects) + list(npc) if rect.layer in margins)
-    nwell = rules.nm("nwell_bottom")
-    p_diffusion = [rect for rect in drawing.on("diff.drawing") if rect.y0 >= nwell]
-    p_gates = [rect for rect in drawing.on("poly.drawing")
-               if any(rect.x0 < diff.x1 and diff.x0 < rect.x1 and rect.y0 < diff.y1 and diff.y0 < rect.y1
-                      for diff in p_diffusion)]
-    if p_gates:
-        extent = max(extent, max(gate.x1 for gate in p_gates) + rules.nm("hvtp.4"))
-    site = rules.nm("site_width")
-    return (-(-extent // site) + extra_sites) * site
-
-
 def draw(rules, schematic, recipe):
     height = rules.nm("height")
     kinds = device_kinds(rules, schematic)
@@ -81,13 +64,14 @@ def draw(rules, schematic, recipe):
 
     # PLACE DEVICES
     columns = placer.place(schematic, recipe.get("ORDER"), kinds.get)
+    spines = rows.plan_spines(rules, rows.spine_nets(columns, recipe))
 
     # CONTACTS, GATES AND PADS
     def build_rows(extra):
         drawing = Drawing()
-        return drawing, rows.draw(rules, drawing, columns, extra)
+        return drawing, rows.draw(rules, drawing, columns, extra, schematic.ports)
 
-    placed, layout, pads = rows.with_pads(rules, build_rows, columns)
+    placed, layout, pads = rows.with_pads(rules, build_rows, columns, spines)
     for pad in pads:
         if pad.net in RAILS:
             raise BuildError(f"gate tied to {pad.net}: the generator has no tie cells")
@@ -96,20 +80,39 @@ def draw(rules, schematic, recipe):
     # npc round a pad that leaves the band keeps half of npc.2 from the side. The cell grows by
     # a site at a time until every net is routed.
     outside = [pad.npc for pad in pads if pad.npc.y0 < rules.nm("npc_bottom") or pad.npc.y1 > rules.nm("npc_top")]
+    margin = rules.nm("li.3") // 2
+    tracks_y = list(range(rules.nm("track_offset_y"), height, rules.nm("track_pitch_y")))
     last_error = None
     for extra_sites in range(MAX_EXTRA_SITES + 1):
         drawing = Drawing(list(placed.rects), list(placed.labels))
-        width = cell_width(rules, placed, extra_sites, outside)
+        width = frame.cell_width(rules, placed, extra_sites, outside)
         frame.add_frame(rules, drawing, width, RAILS)
         rows.add_npc(rules, drawing, pads, layout)
-        terminals = {}
-        for rect in drawing.on("li1.drawing"):
-            if rect.net is not None and rect.net not in RAILS:
-                terminals.setdefault(rect.net, []).append(rect)
+        all_tracks_x = list(range(rules.nm("track_offset_x"), width, rules.nm("track_pitch_x")))
+        tracks_x = [x for x in all_tracks_x if x - rules.nm("li.1") // 2 >= margin
+                    and x + rules.nm("li.1") // 2 <= width - margin]
         xs = [layout.x(step) for step in range(-(layout.x0 // layout.half) - 1, width // layout.half + 2)]
-        ys = rows.route_rows(rules)
         try:
-            router.Router(rules, drawing, xs, ys).route(terminals, width)
+            # SPINES
+            joined = {}
+            for net, track in spines.items():
+                own = [pad for pad in pads if pad.net == net]
+                joined[net] = tuple(router.draw_spine(rules, drawing, net, own, track) + [pad.li1 for pad in own])
+
+            # ACCESS POINTS
+            ways = rows.corridors(rules, layout)
+            points = {net: router.reserve_access(rules, drawing, net, tracks_x, tracks_y, width, ways)
+                      for net in inputs + outputs}
+            blockages = [area for _, _, area in points.values()]
+
+            terminals = {}
+            for rect in drawing.on("li1.drawing"):
+                if rect.net is not None and rect.net not in RAILS:
+                    terminals.setdefault(rect.net, []).append(rect)
+            routed = {net: ([joined[net]] if net in joined else [])
+                      + [rect for rect in rects if net not in joined or rect not in joined[net]]
+                      for net, rects in terminals.items()}
+            router.Router(rules, drawing, xs, rows.route_rows(rules)).route(routed, width, blockages)
             spaces = {"li1.drawing": rules.nm("li.3"), "met1.drawing": rules.nm("m1.2")}
             widths = {"li1.drawing": rules.nm("li.1"), "met1.drawing": rules.nm("m1.1")}
             router.bridge_gaps(drawing, list(spaces), spaces, widths, rules.grid)
@@ -122,24 +125,15 @@ def draw(rules, schematic, recipe):
         raise BuildError(f"{last_error} (tried {MAX_EXTRA_SITES} more sites)")
 
     # PINS
-    margin = rules.nm("li.3") // 2
-    all_tracks_x = list(range(rules.nm("track_offset_x"), width, rules.nm("track_pitch_x")))
-    tracks_x = [x for x in all_tracks_x if x - rules.nm("li.1") // 2 >= margin
-                and x + rules.nm("li.1") // 2 <= width - margin]
-    tracks_y = list(range(rules.nm("track_offset_y"), height, rules.nm("track_pitch_y")))
-    pins = {}
     for net in inputs + outputs:
-        if not drawing.on("li1.drawing", net):
-            raise BuildError(f"port {net} has no li1 in the cell")
-        point = router.track_patch(rules, drawing, net, tracks_x, tracks_y)
-        if point is None:
-            piece = drawing.on("li1.drawing", net)[0]
-            point = ((piece.x0 + piece.x1) // 2, (piece.y0 + piece.y1) // 2)
-        pins[net] = point
         if net in inputs:
             router.stretch_pin(rules, drawing, net, tracks_y)
         router.pad_access(rules, drawing, net, all_tracks_x, tracks_y, width)
-    for net, (x, y) in pins.items():
+    try:
+        router.check_access(rules, drawing, points)
+    except router.RoutingError as error:
+        raise BuildError(str(error)) from None
+    for net, (x, y, _) in points.items():
         for piece in outermost(drawing.on("li1.drawing", net)):
             drawing.add("li1.pin", piece.x0, piece.y0, piece.x1, piece.y1, net)
         drawing.label("li1.label", net, x, y)
@@ -194,7 +188,7 @@ def antenna_lines(drawing, inputs, outputs):
     return lines
 
 
-def write_lef(rules, drawing, name, width, inputs, outputs, path):
+def write_lef(rules, drawing, name, width, inputs, outputs, path, clocks=()):
     height = rules.nm("height")
     antennas = antenna_lines(drawing, inputs, outputs)
 
@@ -203,7 +197,7 @@ def write_lef(rules, drawing, name, width, inputs, outputs, path):
     lines = ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;', '  BUSBITCHARS "[]" ;']
     lines += [f"MACRO {name}", "  CLASS CORE ;", f"  FOREIGN {name} ;", "  ORIGIN 0.000 0.000 ;",
               f"  SIZE {width / 1000:.3f} BY {height / 1000:.3f} ;", "  SYMMETRY X Y R90 ;", "  SITE unithd ;"]
-    pins = [(net, "INPUT", "SIGNAL", "li1.pin", "li1") for net in inputs]
+    pins = [(net, "INPUT", "CLOCK" if net in clocks else "SIGNAL", "li1.pin", "li1") for net in inputs]
     pins += [(net, "OUTPUT", "SIGNAL", "li1.pin", "li1") for net in outputs]
     pins += [(RAILS[0], "INOUT", "GROUND", "met1.pin", "met1"), (RAILS[1], "INOUT", "POWER", "met1.pin", "met1"),
              (WELLS[0], "INOUT", "GROUND", "pwell.pin", "pwell"), (WELLS[1], "INOUT", "POWER", "nwell.pin", "nwell")]
@@ -214,12 +208,17 @@ def write_lef(rules, drawing, name, width, inputs, outputs, path):
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {lef_layer} ;"]
         lines += [lef_rect(rect) for rect in sorted(drawing.on(layer, net), key=lambda r: (r.y0, r.x0))]
+        # A signal pin's own met1 belongs to the pin, so that it never blocks the pin's access points.
+        metal = drawing.on("met1.drawing", net) if net not in RAILS else []
+        if metal:
+            lines += ["      LAYER met1 ;"]
+            lines += [lef_rect(rect) for rect in sorted(outermost(metal), key=lambda r: (r.y0, r.x0))]
         lines += ["    END", f"  END {net}"]
     pinned = set(inputs) | set(outputs)
     obstructions = [rect for rect in drawing.on("li1.drawing") if rect.net not in pinned]
     lines += ["  OBS", "      LAYER li1 ;"]
     lines += [lef_rect(rect) for rect in sorted(outermost(obstructions), key=lambda r: (r.y0, r.x0))]
-    metal = [rect for rect in drawing.on("met1.drawing") if rect.net not in RAILS]
+    metal = [rect for rect in drawing.on("met1.drawing") if rect.net not in RAILS and rect.net not in pinned]
     if metal:
         lines += ["      LAYER met1 ;"]
         lines += [lef_rect(rect) for rect in sorted(outermost(metal), key=lambda r: (r.y0, r.x0))]
@@ -233,8 +232,12 @@ def build(cell_dir, gds_dir, lef_dir, rules_file=None):
     rules = Rules(rules_file) if rules_file else Rules()
     name, schematic, recipe = load(cell_dir)
     drawing, width, inputs, outputs = draw(rules, schematic, recipe)
+    clocks = recipe.get("CLOCKS", ())
+    for net in clocks:
+        if net not in inputs:
+            raise BuildError(f"clock {net} is not an input of {name}")
     write_gds(drawing, name, Path(gds_dir) / f"{name}.gds")
-    write_lef(rules, drawing, name, width, inputs, outputs, Path(lef_dir) / f"{name}.lef")
+    write_lef(rules, drawing, name, width, inputs, outputs, Path(lef_dir) / f"{name}.lef", clocks)
     return width
 
 

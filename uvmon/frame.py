@@ -13,6 +13,23 @@ def diffusion_spans(rules):
     return (n_bottom, nwell - rules.nm("difftap.9")), (nwell + rules.nm("difftap.8"), p_top)
 
 
+def cell_width(rules, drawing, extra_sites=0, npc=()):
+    """Width in whole sites that holds every shape with half its spacing, and the pfet gates hvtp.4 inside."""
+    margins = {"diff.drawing": rules.nm("difftap.3") // 2, "poly.drawing": rules.nm("poly.2") // 2,
+               "li1.drawing": rules.nm("li.3") // 2, "met1.drawing": rules.nm("m1.2") // 2,
+               "npc.drawing": rules.nm("npc.2") // 2}
+    extent = max(rect.x1 + margins[rect.layer] for rect in list(drawing.rects) + list(npc) if rect.layer in margins)
+    nwell = rules.nm("nwell_bottom")
+    p_diffusion = [rect for rect in drawing.on("diff.drawing") if rect.y0 >= nwell]
+    p_gates = [rect for rect in drawing.on("poly.drawing")
+               if any(rect.x0 < diff.x1 and diff.x0 < rect.x1 and rect.y0 < diff.y1 and diff.y0 < rect.y1
+                      for diff in p_diffusion)]
+    if p_gates:
+        extent = max(extent, max(gate.x1 for gate in p_gates) + rules.nm("hvtp.4"))
+    site = rules.nm("site_width")
+    return (-(-extent // site) + extra_sites) * site
+
+
 def pfet_finger_limit(rules):
     """Tallest pfet finger that fits the row, in nm."""
     low, high = diffusion_spans(rules)[1]

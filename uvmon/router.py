@@ -2,6 +2,7 @@
 
 import heapq
 from collections import defaultdict
+from itertools import groupby
 
 from .devices import Rect
 
@@ -19,31 +20,6 @@ def spaced(first, second, space):
 def clear_of(drawing, rect, space):
     """True when rect keeps space from every shape of another net on its layer."""
     return all(spaced(rect, other, space) for other in drawing.on(rect.layer) if other.net != rect.net)
-
-
-def track_patch(rules, drawing, net, tracks_x, tracks_y):
-    """Widen a pin's li1 to the nearest routing track crossing where there is room."""
-    pieces = drawing.on("li1.drawing", net)
-    for piece in pieces:
-        for x in tracks_x:
-            for y in tracks_y:
-                if piece.x0 <= x <= piece.x1 and piece.y0 <= y <= piece.y1:
-                    return (x, y)
-    space, half = rules.nm("li.3"), rules.nm("li.1") // 2
-    candidates = []
-    for piece in pieces:
-        for x in tracks_x:
-            for y in tracks_y:
-                if piece.y0 + half <= y <= piece.y1 - half:
-                    distance = min(abs(x - piece.x0), abs(x - piece.x1))
-                    candidates.append((distance, x, y, piece))
-    for distance, x, y, piece in sorted(candidates, key=lambda item: item[:3]):
-        x0, x1 = (min(piece.x0, x - half), max(piece.x1, x + half))
-        trial = type(piece)("li1.drawing", x0, y - half, x1, y + half, net)
-        if clear_of(drawing, trial, space):
-            drawing.add("li1.drawing", x0, y - half, x1, y + half, net)
-            return (x, y)
-    return None
 
 
 def stretch_pin(rules, drawing, net, tracks_y):
@@ -80,19 +56,15 @@ def maximal_rectangles(boxes):
         run = [True] * (len(xs) - 1)
         for top in range(bottom, len(ys) - 1):
             run = [both and cell for both, cell in zip(run, filled[top])]
-            start = 0
-            while start < len(run):
-                if not run[start]:
-                    start += 1
+            for full, columns in groupby(range(len(run)), key=run.__getitem__):
+                if not full:
                     continue
-                end = start
-                while end < len(run) and run[end]:
-                    end += 1
+                columns = list(columns)
+                start, end = columns[0], columns[-1] + 1
                 below = bottom > 0 and all(filled[bottom - 1][start:end])
                 above = top + 2 < len(ys) and all(filled[top + 1][start:end])
                 if not below and not above:
                     found.add((xs[start], ys[bottom], xs[end], ys[top + 1]))
-                start = end
     return sorted(found)
 
 
@@ -127,6 +99,11 @@ def _spaced(first, second, space):
             or second[1] - first[3] >= space or first[1] - second[3] >= space)
 
 
+def pad_steps(tracks_x, tracks_y):
+    """Steps that pad_access may take: each track crossing is settled once, and a last step finds none left."""
+    return len(tracks_x) * len(tracks_y) + 1
+
+
 def pad_access(rules, drawing, net, tracks_x, tracks_y, width):
     """Grow a pin's li1 until it holds the via pad around every track crossing that it covers.
 
@@ -137,10 +114,14 @@ def pad_access(rules, drawing, net, tracks_x, tracks_y, width):
     the cell's sides. Returns the crossings whose pad does not fit.
     """
     half, space = rules.nm("ct.1_a") // 2, rules.nm("li.3")
+    if half <= 0:
+        # A pad of no size always counts as covered and one of negative size never grows the pin.
+        raise RoutingError(f"net {net}: via pad half-width of {half} nm, it must be positive")
     margin = space // 2
     others = [(r.x0, r.y0, r.x1, r.y1) for r in drawing.on("li1.drawing") if r.net != net]
     refused = []
-    while True:
+    steps = pad_steps(tracks_x, tracks_y)
+    for _ in range(steps):
         own = [(r.x0, r.y0, r.x1, r.y1) for r in drawing.on("li1.drawing", net)]
         rectangles = maximal_rectangles(own)
         crossings = sorted({(x, y) for box in rectangles for x in tracks_x for y in tracks_y
@@ -167,11 +148,13 @@ def pad_access(rules, drawing, net, tracks_x, tracks_y, width):
             drawing.add("li1.drawing", *min(choices)[1], net)
         else:
             refused.append((x, y))
+    raise RoutingError(f"net {net}: via pads still uncovered after {steps} steps of pin growth")
 
 
 # IN-CELL ROUTING
 
 LAYER_SHAPES = {"li1": "li1.drawing", "met1": "met1.drawing"}
+SHAPE_LAYERS = {"li1.drawing": "li1", "met1.drawing": "met1", "mcon.drawing": "mcon"}
 PASSES = 40            # negotiation passes before the conflicts are reported
 PRESENT_START = 0.5    # weight of a node that another net uses, on the first pass
 PRESENT_GROWTH = 1.5   # and its growth from pass to pass
@@ -181,6 +164,12 @@ NODE_COST = 400        # nm of li1 that a node's history and sharing are scaled 
 # along the rows and li1 takes the way between them.
 STEP_COST = {("li1", "y"): 1.0, ("li1", "x"): 1.0, ("met1", "x"): 1.0, ("met1", "y"): 3.0}
 VIA_COST = 2000     # nm of li1 that a via is worth
+
+
+def search_pops(columns, rows, starts):
+    """Queue entries that one path search may take: each state is settled once and then queues at most
+    five moves (four steps and a via)."""
+    return starts + 5 * columns * rows * len(LAYER_SHAPES)
 
 
 class Index:
@@ -208,33 +197,98 @@ class Index:
         """True when rect keeps space from every rectangle of another net."""
         return all(other.net == rect.net or spaced(rect, other, space) for other in self.near(rect))
 
+    def clear_all(self, rect, space):
+        """True when rect keeps space from every other rectangle, of any net, or is the same rectangle (for cuts)."""
+        return all((other.x0, other.y0, other.x1, other.y1) == (rect.x0, rect.y0, rect.x1, rect.y1)
+                   or spaced(rect, other, space) for other in self.near(rect))
+
     def clean(self, rect, space, extra=(), width=0, grid=5):
         """True when rect keeps space from other nets, and every gap under space to its own net can be closed.
 
         A gap that faces the other shape along an edge is closed later by a bridge, which must then
-        keep space from other nets too; a gap at a corner must already be filled. extra holds shapes
-        of the net that are not in the index yet, such as the last step of a path.
+        keep space from other nets too. A gap at a corner must already be filled by the net's shapes
+        and those bridges; where two corners meet on a line, the net must fill one side of it. extra
+        holds shapes of the net that are not in the index yet, such as the last step of a path.
         """
-        own = None
+        box = (rect.x0, rect.y0, rect.x1, rect.y1)
+        bridges, corners = [], []
         for other in self.near(rect):
             if spaced(rect, other, space) or (other.net == rect.net and touching(rect, other)):
                 continue
             if other.net != rect.net:
                 return False
-            box = (rect.x0, rect.y0, rect.x1, rect.y1)
-            gap = _gap(box, (other.x0, other.y0, other.x1, other.y1))
             overlap_x = min(rect.x1, other.x1) > max(rect.x0, other.x0)
             overlap_y = min(rect.y1, other.y1) > max(rect.y0, other.y0)
             if overlap_x or overlap_y:
                 bridge = _bridge(rect, other, width, grid)
                 if self.clear(bridge, space):
+                    bridges.append((bridge.x0, bridge.y0, bridge.x1, bridge.y1))
                     continue
-            if own is None:
-                own = [(r.x0, r.y0, r.x1, r.y1) for r in list(self.near(rect)) + list(extra) if r.net == rect.net]
-                own.append(box)
-            if gap is None or not (gap[2] > gap[0] and gap[3] > gap[1] and covered(gap, own)):
+            corners.append(other)
+        if not corners:
+            return True
+        own = [(r.x0, r.y0, r.x1, r.y1) for r in list(self.near(rect)) + list(extra) if r.net == rect.net]
+        own += [box] + bridges
+        for other in corners:
+            gap = _gap(box, (other.x0, other.y0, other.x1, other.y1))
+            if gap is None:
+                return False
+            x0, y0, x1, y1 = gap
+            if x1 > x0 and y1 > y0:
+                if not covered(gap, own):
+                    return False
+            elif y1 == y0 and x1 > x0:
+                if not (covered((x0, y0 - grid, x1, y0), own) or covered((x0, y0, x1, y0 + grid), own)):
+                    return False
+            elif x1 == x0 and y1 > y0:
+                if not (covered((x0 - grid, y0, x0, y1), own) or covered((x0, y0, x0 + grid, y1), own)):
+                    return False
+            else:
                 return False
         return True
+
+
+EMPTY = frozenset()
+
+
+def parts(terminal):
+    """The rectangles of a terminal: one rectangle, or a tuple of joined ones."""
+    return terminal if isinstance(terminal, tuple) else (terminal,)
+
+
+class SquareIndex(Index):
+    """Rectangles of one layer binned in squares for the router, over those of an optional base index.
+
+    A rectangle goes into every bin within reach of it, and reach must be at least the spacing
+    of any query. Each bin is a frozenset kept in shared, so equal bins of two searches are the
+    same object and a tuple of bins makes a quick cache key.
+    """
+
+    BIN = 500
+
+    def __init__(self, shared, reach, rects=(), base=None):
+        self.shared, self.reach, self.base = shared, reach, base
+        super().__init__(rects)
+
+    @classmethod
+    def spots(cls, rect):
+        """Keys of the bins under rect."""
+        return [(column, row) for column in range(rect.x0 // cls.BIN, rect.x1 // cls.BIN + 1)
+                for row in range(rect.y0 // cls.BIN, rect.y1 // cls.BIN + 1)]
+
+    def add(self, rect):
+        for column in range((rect.x0 - self.reach) // self.BIN, (rect.x1 + self.reach) // self.BIN + 1):
+            for row in range((rect.y0 - self.reach) // self.BIN, (rect.y1 + self.reach) // self.BIN + 1):
+                grown = self.bins.get((column, row), EMPTY) | {rect}
+                self.bins[column, row] = self.shared.setdefault(grown, grown)
+
+    def near(self, rect):
+        found = set()
+        for spot in self.spots(rect):
+            found |= self.bins.get(spot, EMPTY)
+            if self.base is not None:
+                found |= self.base.bins.get(spot, EMPTY)
+        return found
 
 
 def touching(first, second):
@@ -302,14 +356,32 @@ class Router:
         return rect.x0 >= margin and rect.x1 <= self.width - margin
 
     # NEGOTIATION
-    def route(self, nets, width):
-        """Route every net of nets (net -> list of terminal li1 rectangles) and draw the wires."""
+    def route(self, nets, width, blockages=()):
+        """Route every net of nets and draw the wires.
+
+        nets maps a net to its terminals, each an li1 rectangle or a tuple of li1 and met1 rectangles
+        that are joined already (a spine). blockages are met1 rectangles of no net, which every wire
+        keeps m1.2 from and which are not drawn.
+        """
         self.width = width
-        fixed = list(self.drawing.rects)
-        self.fixed = {"li1": [r for r in fixed if r.layer == "li1.drawing"],
-                      "met1": [r for r in fixed if r.layer == "met1.drawing"],
-                      "mcon": [r for r in fixed if r.layer == "mcon.drawing"]}
-        names = sorted(nets, key=lambda net: (max(r.x1 for r in nets[net]) - min(r.x0 for r in nets[net]), net))
+        fixed = list(self.drawing.rects) + list(blockages)
+        self.bin_sets = {}
+        self.index = {layer: SquareIndex(self.bin_sets, self.space[layer], [r for r in fixed if r.layer == shape])
+                      for shape, layer in SHAPE_LAYERS.items()}
+        self.moves, self.areas, self.reaches = {}, {}, {}
+        try:
+            self.negotiate(nets)
+        finally:
+            # Drop the caches on the way out, because a caught RoutingError keeps the router alive
+            # and they run to a few hundred MB on the Razor flop.
+            self.index, self.moves, self.areas, self.reaches, self.bin_sets = {}, {}, {}, {}, {}
+
+    def negotiate(self, nets):
+        def span(net):
+            rects = [rect for terminal in nets[net] for rect in parts(terminal)]
+            return max(r.x1 for r in rects) - min(r.x0 for r in rects)
+
+        names = sorted(nets, key=lambda net: (span(net), net))
         history = defaultdict(float)
         present = PRESENT_START
         routes, footprints = {}, {}
@@ -342,23 +414,32 @@ class Router:
                     history[key] += 1
             present *= PRESENT_GROWTH
         worst = sorted(conflicts, key=lambda net: (-len(conflicts[net]), net))
+        places = sorted({self.xs[key[1]] for key in conflicts[worst[0]]})
         raise RoutingError(f"net {worst[0]} cannot be routed in the cell: it still crosses "
-                           f"{', '.join(worst[1:4]) or 'another net'} after {PASSES} passes")
+                           f"{', '.join(worst[1:4]) or 'another net'} after {PASSES} passes, between x = "
+                           f"{places[0] / 1000} and {places[-1] / 1000} um ({len(conflicts)} nets in conflict)")
 
     def footprint(self, shapes):
         """Grid keys that another net may not use next to these shapes: node squares per layer and via stacks."""
         keys = set()
-        reach = max(self.space.values()) + self.metal_end + self.cut
         for shape in shapes:
-            layer = {"li1.drawing": "li1", "met1.drawing": "met1", "mcon.drawing": "mcon"}[shape.layer]
-            for i in self.columns_near(shape.x0 - reach, shape.x1 + reach):
-                for j in self.rows_near(shape.y0 - reach, shape.y1 + reach):
-                    if layer in ("li1", "met1") and not spaced(self.node(layer, i, j, None), shape, self.space[layer]):
-                        keys.add((layer, i, j))
-                    stack = self.via_shapes(i, j, None)
-                    for piece in stack:
-                        if piece.layer == shape.layer and not spaced(piece, shape, self.space[layer]):
-                            keys.add(("via", i, j))
+            if shape not in self.reaches:
+                self.reaches[shape] = self.shape_footprint(shape)
+            keys |= self.reaches[shape]
+        return keys
+
+    def shape_footprint(self, shape):
+        keys = set()
+        reach = max(self.space.values()) + self.metal_end + self.cut
+        layer = SHAPE_LAYERS[shape.layer]
+        for i in self.columns_near(shape.x0 - reach, shape.x1 + reach):
+            for j in self.rows_near(shape.y0 - reach, shape.y1 + reach):
+                if layer in ("li1", "met1") and not spaced(self.node(layer, i, j, None), shape, self.space[layer]):
+                    keys.add((layer, i, j))
+                stack = self.via_shapes(i, j, None)
+                for piece in stack:
+                    if piece.layer == shape.layer and not spaced(piece, shape, self.space[layer]):
+                        keys.add(("via", i, j))
         return keys
 
     def columns_near(self, low, high):
@@ -377,8 +458,8 @@ class Router:
         return None
 
     def route_from(self, net, terminals, occupancy, history, present):
-        index = {layer: Index(rects) for layer, rects in self.fixed.items()}
-        index["mcon"] = MconIndex(self.fixed["mcon"])
+        # The net's own wires go on top of the fixed shapes for this search only.
+        index = {layer: SquareIndex(self.bin_sets, base.reach, base=base) for layer, base in self.index.items()}
         if len(terminals) < 2:
             return set(), []
         tree = set(self.access(index, net, terminals[0]))
@@ -390,7 +471,9 @@ class Router:
         def penalty(key):
             return NODE_COST * ((1 + history[key]) * (1 + present * occupancy[key]) - 1)
 
-        while waiting:
+        for _ in range(len(terminals) - 1):
+            if not waiting:
+                break
             goals = {}
             for number, terminal in enumerate(waiting):
                 for state in self.access(index, net, terminal):
@@ -408,13 +491,16 @@ class Router:
             used |= {("via",) + first[1:] for first, second in zip(path, path[1:]) if first[0] != second[0]}
             reached = {goals[state] for state in path if state in goals}
             reached |= {number for number, terminal in enumerate(waiting)
-                        if any(touching(shape, terminal) or self.bridgeable(index, shape, terminal) for shape in added)}
+                        if any(touching(shape, part) or self.bridgeable(index, shape, part)
+                               for shape in added for part in parts(terminal))}
             waiting = [terminal for number, terminal in enumerate(waiting) if number not in reached]
+        if waiting:
+            raise RoutingError(f"net {net}: terminals still unreached after {len(terminals) - 1} paths")
         return used, shapes
 
     def bridgeable(self, index, shape, terminal):
         """True when a li1 shape faces a terminal across a gap that bridge_gaps will close."""
-        if shape.layer != terminal.layer or spaced(shape, terminal, self.space["li1"]):
+        if shape.layer != "li1.drawing" or terminal.layer != "li1.drawing" or spaced(shape, terminal, self.space["li1"]):
             return False
         overlap_x = min(shape.x1, terminal.x1) > max(shape.x0, terminal.x0)
         overlap_y = min(shape.y1, terminal.y1) > max(shape.y0, terminal.y0)
@@ -423,29 +509,58 @@ class Router:
         return index["li1"].clear(_bridge(shape, terminal, self.width_of["li1"], self.rules.grid), self.space["li1"])
 
     def access(self, index, net, terminal):
-        """li1 nodes whose square overlaps the terminal and is legal for the net."""
+        """Nodes whose square overlaps a part of the terminal on its layer and is legal for the net."""
         nodes = []
-        half = self.half["li1"]
-        for i in self.columns_near(terminal.x0 - half + 1, terminal.x1 + half - 1):
-            for j in self.rows_near(terminal.y0 - half + 1, terminal.y1 + half - 1):
-                square = self.node("li1", i, j, net)
-                if index["li1"].clear(square, self.space["li1"]) and self.inside(square):
-                    nodes.append(("li1", i, j))
-        return nodes
+        for part in parts(terminal):
+            layer = {"li1.drawing": "li1", "met1.drawing": "met1"}.get(part.layer)
+            if layer is None:
+                continue
+            half = self.half[layer]
+            for i in self.columns_near(part.x0 - half + 1, part.x1 + half - 1):
+                for j in self.rows_near(part.y0 - half + 1, part.y1 + half - 1):
+                    square = self.node(layer, i, j, net)
+                    if index[layer].clear(square, self.space[layer]) and self.inside(square):
+                        nodes.append((layer, i, j))
+        return list(dict.fromkeys(nodes))
 
     def neighbours(self, index, net, state, previous):
+        """The legal moves out of a state, remembered for the rest of route().
+
+        The fixed shapes stay the same through route(), and the net's own wires count only where
+        they lie in the overlay bins under the pieces that legal_moves() judges (the bridge check
+        passes over them), so the net, the state, the step into it and those bins decide the moves.
+        """
+        if state not in self.areas:
+            self.areas[state] = self.area(state)
+        along = previous if previous is not None and previous[0] == state[0] else None
+        key = (net, state, along, tuple(index[layer].bins.get(spot, EMPTY) for layer, spot in self.areas[state]))
+        if key not in self.moves:
+            self.moves[key] = list(self.legal_moves(index, net, state, previous))
+        return self.moves[key]
+
+    def adjacent(self, i, j):
+        """Neighbouring nodes of (i, j) on the grid, with the axis of the step."""
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            if 0 <= i + di < len(self.xs) and 0 <= j + dj < len(self.ys):
+                yield i + di, j + dj, "x" if di else "y"
+
+    def area(self, state):
+        """(layer, overlay bin) under every piece that legal_moves() judges from a state."""
+        layer, i, j = state
+        pieces = [self.edge(layer, (i, j), (ni, nj), None) for ni, nj, _ in self.adjacent(i, j)]
+        pieces += self.via_shapes(i, j, None, True) + self.via_shapes(i, j, None, False)
+        return sorted({(SHAPE_LAYERS[piece.layer], spot) for piece in pieces for spot in SquareIndex.spots(piece)})
+
+    def legal_moves(self, index, net, state, previous):
         layer, i, j = state
         extra = [] if previous is None or previous[0] != layer else [self.edge(layer, previous[1:], state[1:], net)]
-        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            ni, nj = i + di, j + dj
-            if not (0 <= ni < len(self.xs) and 0 <= nj < len(self.ys)):
-                continue
+        for ni, nj, axis in self.adjacent(i, j):
             rect = self.edge(layer, (i, j), (ni, nj), net)
             if not self.inside(rect) or not index[layer].clean(rect, self.space[layer], extra,
                                                                self.width_of[layer], self.rules.grid):
                 continue
             length = abs(self.xs[ni] - self.xs[i]) + abs(self.ys[nj] - self.ys[j])
-            yield (layer, ni, nj), length * STEP_COST[layer, "x" if di else "y"], (layer, ni, nj)
+            yield (layer, ni, nj), length * STEP_COST[layer, axis], (layer, ni, nj)
         other = "met1" if layer == "li1" else "li1"
         if self.via(index, i, j, net, extra) is not None:
             yield (other, i, j), VIA_COST, ("via", i, j)
@@ -455,22 +570,27 @@ class Router:
         before = {}
         queue = [(0, state) for state in sorted(tree)]
         heapq.heapify(queue)
-        while queue:
+        pops = search_pops(len(self.xs), len(self.ys), len(queue))
+        for _ in range(pops):
+            if not queue:
+                return None
             cost, state = heapq.heappop(queue)
             if cost > distance.get(state, float("inf")):
                 continue
             if state in goals and state not in tree:
                 path = [state]
-                while path[-1] in before:
+                for _ in range(len(before) + 1):
+                    if path[-1] not in before:
+                        return path[::-1]
                     path.append(before[path[-1]])
-                return path[::-1]
+                raise RoutingError(f"net {net}: the path search left a loop of steps")
             for following, step, key in self.neighbours(index, net, state, before.get(state)):
                 total = cost + step + penalty(key) + (penalty(following) if key != following else 0)
                 if total < distance.get(following, float("inf")):
                     distance[following] = total
                     before[following] = state
                     heapq.heappush(queue, (total, following))
-        return None
+        raise RoutingError(f"net {net}: the path search is still open after {pops} steps")
 
     def commit(self, index, net, path):
         shapes = [self.node(layer, i, j, net) for layer, i, j in path]
@@ -485,16 +605,8 @@ class Router:
                                        "no longer fits its own path")
                 shapes += stack
         for shape in shapes:
-            layer = {"li1.drawing": "li1", "met1.drawing": "met1", "mcon.drawing": "mcon"}[shape.layer]
-            index[layer].add(shape)
+            index[SHAPE_LAYERS[shape.layer]].add(shape)
         return shapes
-
-
-class MconIndex(Index):
-    def clear_all(self, rect, space):
-        """True when rect keeps space from every other cut, of any net, or is the same cut."""
-        return all((other.x0, other.y0, other.x1, other.y1) == (rect.x0, rect.y0, rect.x1, rect.y1)
-                   or spaced(rect, other, space) for other in self.near(rect))
 
 
 def bridge_gaps(drawing, layers, spaces, widths, grid):
@@ -548,10 +660,12 @@ def pieces(rects, index):
     parent = {id(rect): id(rect) for rect in rects}
 
     def find(item):
-        while parent[item] != item:
+        for _ in range(len(parent)):
+            if parent[item] == item:
+                return item
             parent[item] = parent[parent[item]]
             item = parent[item]
-        return item
+        raise RoutingError("the pieces of a layer form a loop")
 
     for rect in rects:
         for other in index.near(rect):
@@ -603,10 +717,12 @@ def check_nets(drawing, layers, spaces, terminals, areas=None):
         parent = list(range(len(shapes)))
 
         def find(item):
-            while parent[item] != item:
+            for _ in range(len(parent)):
+                if parent[item] == item:
+                    return item
                 parent[item] = parent[parent[item]]
                 item = parent[item]
-            return item
+            raise RoutingError(f"the pieces of net {net} form a loop")
 
         for first in range(len(shapes)):
             for second in range(first + 1, len(shapes)):
@@ -618,3 +734,135 @@ def check_nets(drawing, layers, spaces, terminals, areas=None):
         roots = {find(shapes.index(piece)) for piece in pieces if piece in shapes}
         if len(roots) > 1:
             raise RoutingError(f"net {net} is left in {len(roots)} pieces")
+
+
+# SPINES
+
+def draw_spine(rules, drawing, net, pads, track):
+    """The spine of a net along a met1 track: an mcon on each pad's licon, the via met1 that the pad placer
+    laid out with it, and a trunk of m1.1 from the first via to the last. Returns the shapes drawn; a shape
+    that comes too close to another net raises RoutingError naming the spine."""
+    end, half_wire = rules.nm("m1.5"), rules.nm("m1.1") // 2
+    spaces = {"met1.drawing": rules.nm("m1.2"), "mcon.drawing": rules.nm("ct.2")}
+    shapes = []
+    for pad in pads:
+        if not pad.metal:
+            raise RoutingError(f"spine {net}: the pad at ({pad.licon.x0 / 1000}, {pad.licon.y0 / 1000}) has no via")
+        shapes.append(Rect("mcon.drawing", pad.licon.x0, pad.licon.y0, pad.licon.x1, pad.licon.y1, net))
+        shapes += pad.metal
+    first, last = min(pad.licon.x0 for pad in pads), max(pad.licon.x1 for pad in pads)
+    shapes.append(Rect("met1.drawing", first - end, track - half_wire, last + end, track + half_wire, net))
+    for shape in shapes:
+        space = spaces[shape.layer]
+        for other in drawing.on(shape.layer):
+            if other.net != net and not spaced(shape, other, space):
+                raise RoutingError(f"spine {net}: {shape.layer.split('.')[0]} at ({shape.x0 / 1000}, "
+                                   f"{shape.y0 / 1000}) comes within {space} nm of {other.net or 'a fixed shape'}")
+    for shape in shapes:
+        drawing.add(shape.layer, shape.x0, shape.y0, shape.x1, shape.y1, net)
+    return shapes
+
+
+# PIN ACCESS
+
+ACCESS_REACH = 2   # track pitches around a pin searched for its access point
+
+
+def access_via(rules, x, y, net=None):
+    """The block router's via L1M1_PR at a crossing: its mcon, li1 pad and met1 pad along x."""
+    cut, side, end = rules.nm("ct.1_a"), rules.nm("791_m1.4"), rules.nm("m1.5")
+    low, bottom = x - cut // 2, y - cut // 2
+    return (Rect("mcon.drawing", low, bottom, low + cut, bottom + cut, net),
+            Rect("li1.drawing", low, bottom, low + cut, bottom + cut, net),
+            Rect("met1.drawing", low - end, bottom - side, low + cut + end, bottom + cut + side, net))
+
+
+def keepout(rules, x, y, side, net):
+    """met1 that the block's router needs at an access point: the via's met1 pad, and the track from it to
+    the next met1 crossing on one side (side +1 or -1) with the met1 pad of an M1M2_PR there, as tall as
+    the taller of the two pads. In-cell met1 of other nets keeps m1.2 from it."""
+    pad = access_via(rules, x, y, net)[2]
+    reach = rules.nm("met1_pitch_x") + rules.nm("m1m2_pad_length") // 2
+    half = max(y - pad.y0, rules.nm("m1m2_pad_width") // 2)
+    if side > 0:
+        return Rect("met1.drawing", pad.x0, y - half, x + reach, y + half, net)
+    return Rect("met1.drawing", x - reach, y - half, pad.x1, y + half, net)
+
+
+def reserve_access(rules, drawing, net, tracks_x, tracks_y, width, ways=()):
+    """An access point of a pin: a track crossing whose keep-out keeps m1.2 from the met1 of other nets drawn
+    so far, and whose via pad the pin's li1 holds or reaches with li.3 to other nets. Crossings that the pin
+    holds already come first, then those that need the least li1, which also keeps li.3 from the ways
+    (li1 rectangles that other nets will need). Draws that li1 and returns (x, y, keep-out);
+    RoutingError when no crossing within ACCESS_REACH track pitches serves."""
+    space, metal_space = rules.nm("li.3"), rules.nm("m1.2")
+    half = rules.nm("li.1") // 2
+    margin = space // 2
+    pieces = drawing.on("li1.drawing", net)
+    if not pieces:
+        raise RoutingError(f"pin {net} has no li1")
+    reach = ACCESS_REACH * max(tracks_x[1] - tracks_x[0] if len(tracks_x) > 1 else 0,
+                               tracks_y[1] - tracks_y[0] if len(tracks_y) > 1 else 0)
+    metal = [rect for rect in drawing.on("met1.drawing") if rect.net != net]
+    others = [rect for rect in list(drawing.on("li1.drawing")) + list(ways) if rect.net != net]
+    choices = []
+    for x in tracks_x:
+        for y in tracks_y:
+            _, pad, _ = access_via(rules, x, y, net)
+            clear = [side for side in (1, -1)
+                     if all(spaced(keepout(rules, x, y, side, net), other, metal_space) for other in metal)]
+            if not clear:
+                continue
+            for piece in pieces:
+                if max(piece.x0 - pad.x1, pad.x0 - piece.x1, piece.y0 - pad.y1, pad.y0 - piece.y1) > reach:
+                    continue
+                for patch in _reaches(piece, pad, half, net):
+                    if any(rect.x0 < margin or rect.x1 > width - margin for rect in patch):
+                        continue
+                    if all(spaced(rect, other, space) for rect in patch for other in others):
+                        area = sum(rect.width * rect.height for rect in patch)
+                        distance = abs(x - (piece.x0 + piece.x1) // 2) + abs(y - (piece.y0 + piece.y1) // 2)
+                        choices.append((area, distance, x, y, clear[0], patch))
+    if not choices:
+        raise RoutingError(f"pin {net} has no access point free of met1 within {reach / 1000} um")
+    *_, x, y, side, patch = min(choices, key=lambda choice: choice[:5])
+    for rect in patch:
+        drawing.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, net)
+    return x, y, keepout(rules, x, y, side, net)
+
+
+def _reaches(piece, pad, half, net):
+    """li1 that joins a pin piece to a via pad: nothing when the piece holds it, else one run or an L of
+    two runs, each the hull of li.1 squares, from the square of the piece nearest the pad."""
+    if covers(piece, pad):
+        return [[]]
+
+    def square(x, y):
+        return Rect("li1.drawing", x - half, y - half, x + half, y + half, net)
+
+    def hull(first, second):
+        return Rect("li1.drawing", min(first.x0, second.x0), min(first.y0, second.y0),
+                    max(first.x1, second.x1), max(first.y1, second.y1), net)
+
+    px, py = (pad.x0 + pad.x1) // 2, (pad.y0 + pad.y1) // 2
+    x = min(max(px, piece.x0 + half), piece.x1 - half)
+    y = min(max(py, piece.y0 + half), piece.y1 - half)
+    start = square(x, y)
+    if start.x1 > pad.x0 and pad.x1 > start.x0 or start.y1 > pad.y0 and pad.y1 > start.y0:
+        return [[hull(start, pad)]]
+    return [[hull(start, corner), hull(corner, pad)] for corner in (square(px, y), square(x, py))]
+
+
+def check_access(rules, drawing, points):
+    """RoutingError for a pin that no longer holds the via pad at its access point, or for met1 of another
+    net within m1.2 of its keep-out. points: net -> (x, y, keep-out)."""
+    metal_space = rules.nm("m1.2")
+    for net, (x, y, area) in points.items():
+        pad = access_via(rules, x, y, net)[1]
+        own = [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in drawing.on("li1.drawing", net)]
+        if not covered((pad.x0, pad.y0, pad.x1, pad.y1), own):
+            raise RoutingError(f"pin {net} does not hold the via pad at its access point ({x / 1000}, {y / 1000})")
+        blocking = [rect for rect in drawing.on("met1.drawing") if rect.net != net and not spaced(rect, area, metal_space)]
+        if blocking:
+            raise RoutingError(f"met1 of {blocking[0].net} comes within {metal_space} nm of the access point "
+                               f"({x / 1000}, {y / 1000}) of pin {net}")

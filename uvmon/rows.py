@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from . import devices, frame
-from .devices import Rect
+from .devices import Drawing, Rect
 from .router import spaced
 
 RAILS = ("VGND", "VPWR")
@@ -85,6 +85,25 @@ def plan(columns, extra):
     return Plan(steps, contacts, ends)
 
 
+def contact_span(rules, kind, rail):
+    """(cut, strap) y spans of a source or drain contact: one licon, pushed toward the row's rail.
+
+    A single cut at the rail side leaves the channel between the rows free for li1 whatever the
+    device width. A signal strap keeps li.3 from the rail li1; a rail strap runs into it.
+    """
+    size, enclosure, end = rules.nm("licon.3"), rules.nm("licon.5c"), rules.nm("li.5")
+    height = rules.nm("height")
+    (n_bottom, _), (_, p_top) = frame.diffusion_spans(rules)
+    keep = rules.nm("rail_li_width") // 2 + rules.nm("li.3") + end
+    if kind == "n":
+        low = n_bottom + enclosure if rail else max(n_bottom + enclosure, keep)
+        cut = (low, low + size)
+        return cut, (0 if rail else cut[0] - end, cut[1] + end)
+    high = p_top - enclosure if rail else min(p_top - enclosure, height - keep)
+    cut = (high - size, high)
+    return cut, (cut[0] - end, height if rail else cut[1] + end)
+
+
 def row_span(rules, kind, width):
     (n_bottom, _), (_, p_top) = frame.diffusion_spans(rules)
     return (n_bottom, n_bottom + width) if kind == "n" else (p_top - width, p_top)
@@ -105,8 +124,9 @@ class Rows:
         return self.x0 + step * self.half
 
 
-def draw(rules, drawing, columns, extra):
-    """Diffusion, contact columns with their li1 straps and fixed gate poly of every column."""
+def draw(rules, drawing, columns, extra, ports=()):
+    """Diffusion, contact columns with their li1 straps and fixed gate poly of every column. A contact is
+    drawn on every node but those inside one stack, which diffusion alone joins; ports always get one."""
     layout = plan(columns, extra)
     half = half_step(rules)
     size, enclosure = rules.nm("licon.3"), rules.nm("licon.5a")
@@ -114,10 +134,6 @@ def draw(rules, drawing, columns, extra):
     rows = Rows(first + size // 2, half, layout, columns)
     height = rules.nm("height")
     ground, power = RAILS
-
-    # Signal columns keep their li1 clear of the rail li1; rail columns push their cuts to the rail.
-    rail_half = rules.nm("rail_li_width") // 2
-    keep = rail_half + rules.nm("li.3") + rules.nm("li.5") - rules.nm("licon.5c")
 
     # DIFFUSION
     for (kind, index), (left, right) in sorted(layout.ends.items(), key=lambda item: (item[0][1], item[0][0])):
@@ -128,30 +144,22 @@ def draw(rules, drawing, columns, extra):
         rows.diffusion.append(rect)
 
     # CONTACTS
-    end = rules.nm("li.5")
+    # The node between two devices that share diffusion and meet nothing else needs no contact.
+    uses = {}
     for contact in layout.contacts:
-        low, high = row_span(rules, contact.kind, max(contact.widths))
-        align = "centre"
-        if contact.net == ground and contact.kind == "n":
-            align = "low"
-        elif contact.net == power and contact.kind == "p":
-            align = "high"
-        elif contact.kind == "n":
-            low = max(low, keep)
-        else:
-            high = min(high, height - keep)
-        x = rows.x(contact.step) - size // 2
-        count = len(drawing.rects)
-        cuts = devices.contact_column(rules, drawing, x, low, high, contact.net, align)
-        rows.contact_licons += drawing.rects[count:]
-        y0, y1 = cuts[0] - end, cuts[1] + end
-        if contact.net == ground and contact.kind == "n":
-            y0 = 0
-        elif contact.net == power and contact.kind == "p":
-            y1 = height
-        elif contact.net in RAILS:
+        uses[contact.net] = uses.get(contact.net, 0) + 1
+    for column in columns:
+        for net in column.gates:
+            uses[net] = uses.get(net, 0) + 1
+    for contact in layout.contacts:
+        if uses[contact.net] == 1 and contact.net not in RAILS and contact.net not in ports:
+            continue
+        if contact.net in RAILS and contact.net != (ground if contact.kind == "n" else power):
             raise RowError(f"{contact.net} on a {contact.kind} contact: rails reach only their own row")
-        rows.straps.append(drawing.add("li1.drawing", x, y0, x + size, y1, contact.net))
+        cut, strap = contact_span(rules, contact.kind, contact.net in RAILS)
+        x = rows.x(contact.step) - size // 2
+        rows.contact_licons.append(drawing.add("licon1.drawing", x, cut[0], x + size, cut[1], contact.net))
+        rows.straps.append(drawing.add("li1.drawing", x, strap[0], x + size, strap[1], contact.net))
 
     # GATES
     cap, length = rules.nm("poly.8"), rules.nm("gate_length")
@@ -203,6 +211,7 @@ class Pad:
     poly: list
     li1: Rect
     npc: Rect
+    metal: list = field(default_factory=list)   # met1 of a spine's via on the pad
 
 
 class Blocked(Exception):
@@ -214,23 +223,159 @@ class Blocked(Exception):
 
 
 def route_rows(rules):
-    """y of the router's rows, one li1 width apart."""
-    pitch = rules.nm("li.1")
-    return [pitch // 2 + index * pitch for index in range(rules.nm("height") // pitch)]
+    """y of the router's rows: one li1 width apart and in phase with the block's y tracks, so that every
+    other row is a track of the block's router."""
+    pitch, track = rules.nm("li.1"), rules.nm("track_pitch_y")
+    if track % pitch:
+        raise RowError(f"the y track pitch of {track} nm is no multiple of li.1 ({pitch} nm)")
+    first = rules.nm("track_offset_y") % pitch or pitch
+    return list(range(first, rules.nm("height"), pitch))
 
 
-def pad_rows(rules):
-    """Candidate y centres of pad licons: the npc band's centre, then the router's rows between the
-    diffusion rows, nearest the band first."""
+def channel_rows(rules):
+    """Router rows on which li1 passes every contact column between the diffusion rows."""
+    half, space = rules.nm("li.1") // 2, rules.nm("li.3")
+    n_top = max(contact_span(rules, "n", rail)[1][1] for rail in (False, True))
+    p_bottom = min(contact_span(rules, "p", rail)[1][0] for rail in (False, True))
+    return [y for y in route_rows(rules) if y - half - space >= n_top and y + half + space <= p_bottom]
+
+
+def tracks(rules, rows):
+    """The most li1 wires that fit side by side on the given rows, taken from the lowest up."""
+    pitch = rules.nm("li.1") + rules.nm("li.3")
+    taken = []
+    for y in sorted(rows):
+        if not taken or y - taken[-1] >= pitch:
+            taken.append(y)
+    return taken
+
+
+def rows_past(rules, shape):
+    """Channel rows whose li1 keeps li.3 from a shape standing in a column."""
+    half, space = rules.nm("li.1") // 2, rules.nm("li.3")
+    return [y for y in channel_rows(rules) if y + half + space <= shape.y0 or y - half - space >= shape.y1]
+
+
+def pad_li1(rules, x, y, flat, net=None):
+    """li1 of a pad whose licon is centred at (x, y), with its li.5 ends at top and bottom, or at the sides when flat."""
+    size, end = rules.nm("licon.3"), rules.nm("li.5")
+    x0, y0 = x - size // 2, y - size // 2
+    if flat:
+        return Rect("li1.drawing", x0 - end, y0, x0 + size + end, y0 + size, net)
+    return Rect("li1.drawing", x0, y0 - end, x0 + size, y0 + size + end, net)
+
+
+def pad_heights(rules, n_width=None, p_width=None):
+    """Router rows on which a pad licon keeps licon.14 from the nfets and licon.9 from the pfets of the given
+    widths (default: the narrowest that have a model)."""
     (n_bottom, _), (_, p_top) = frame.diffusion_spans(rules)
+    kinds = {kind: [model for model, (each, _) in devices.DEVICES.items() if each == kind] for kind in "np"}
+    n_width = n_width or min(rules.min_width(model) for model in kinds["n"])
+    p_width = p_width or min(rules.min_width(model) for model in kinds["p"])
+    half = rules.nm("licon.3") // 2
+    return [y for y in route_rows(rules) if y - half - rules.nm("licon.14") >= n_bottom + n_width
+            and y + half + rules.nm("licon.9") <= p_top - p_width]
+
+
+def band_centre(rules):
     centre = (rules.nm("npc_bottom") + rules.nm("npc_top")) // 2
-    centre -= centre % rules.grid
-    rows = route_rows(rules)
-    return [centre] + sorted((y for y in rows if n_bottom < y < p_top), key=lambda y: (abs(y - centre), y))
+    return centre - centre % rules.grid
 
 
-def place_pads(rules, drawing, rows):
-    """One pad per poly group; raises Blocked for the first group that no candidate fits."""
+def pad_forms(rules):
+    """(height, flat) of the pads to try. First the router's rows where a pad clears the narrowest devices,
+    those that let most li1 tracks past them first, then those nearest the npc band's centre, upright
+    before flat. Then the band's centre, where the pad's npc stays inside the band but no li1 track
+    passes, and last the other rows between the diffusion rows, which fit only away from diffusion."""
+    centre = band_centre(rules)
+    heights = pad_heights(rules)
+    forms = [(-len(tracks(rules, rows_past(rules, pad_li1(rules, 0, y, flat)))), abs(y - centre), flat, y)
+             for y in heights for flat in (False, True)]
+    (n_bottom, _), (_, p_top) = frame.diffusion_spans(rules)
+    others = sorted((y for y in route_rows(rules) if n_bottom < y < p_top and y not in heights),
+                    key=lambda y: (abs(y - centre), y))
+    return ([(y, flat) for *_, flat, y in sorted(forms)] + [(centre, False), (centre, True)]
+            + [(y, flat) for y in others for flat in (False, True)])
+
+
+# SPINES
+
+SPINE_PADS = 6   # pad groups that make a net a spine where the recipe names none
+
+
+def spine_nets(columns, recipe):
+    """Nets routed as spines: those the recipe names, or else those with at least SPINE_PADS pad groups."""
+    counts = {}
+    for group in groups(columns):
+        counts[group.net] = counts.get(group.net, 0) + 1
+    if "SPINES" in recipe:
+        for net in recipe["SPINES"]:
+            if counts.get(net, 0) < 2:
+                raise RowError(f"spine {net} gates {counts.get(net, 0)} pad groups; a spine needs two or more")
+        return list(recipe["SPINES"])
+    least = recipe.get("SPINE_PADS", SPINE_PADS)
+    return sorted((net for net, count in counts.items() if count >= least), key=lambda net: (-counts[net], net))
+
+
+def spine_tracks(rules):
+    """Channel rows on the block's met1 tracks: the lowest and the highest first, so that two trunks leave
+    the pads between them free for their vias, then the others from the npc band's centre out."""
+    centre = band_centre(rules)
+    offset, pitch = rules.nm("track_offset_y"), rules.nm("track_pitch_y")
+    rows = sorted(y for y in channel_rows(rules) if (y - offset) % pitch == 0)
+    return rows[:1] + rows[-1:] + sorted(rows[1:-1], key=lambda y: (abs(y - centre), y))
+
+
+def plan_spines(rules, nets):
+    """{net: met1 track} of each spine, in turn."""
+    free = spine_tracks(rules)
+    if len(nets) > len(free):
+        raise RowError(f"{len(nets)} spines ({', '.join(nets)}) but {len(free)} channel tracks for them")
+    return dict(zip(nets, free))
+
+
+def corridors(rules, rows):
+    """li1 that each signal strap needs to leave its row: from the strap to the nearest channel row, or
+    across the whole channel where the strap in the other row of its column carries the same net."""
+    half = rules.nm("li.1") // 2
+    channel = channel_rows(rules)
+    # A strap that is the only terminal of its net, such as the node between two devices of a stack,
+    # needs no way out.
+    terminals = {}
+    for strap in rows.straps:
+        terminals[strap.net] = terminals.get(strap.net, 0) + 1
+    for group in groups(rows.columns):
+        terminals[group.net] = terminals.get(group.net, 0) + 1
+    straps = [strap for strap in rows.straps if strap.net not in RAILS and terminals[strap.net] > 1]
+    ways = []
+    for strap in straps:
+        low = strap.y1 <= rules.nm("nwell_bottom")
+        facing = [other for other in straps if other.net == strap.net and other.x0 == strap.x0
+                  and (other.y1 <= rules.nm("nwell_bottom")) != low]
+        if low:
+            top = facing[0].y0 if facing else channel[0] + half
+            ways.append(Rect("li1.drawing", strap.x0, strap.y1, strap.x1, top, strap.net))
+        elif not facing:
+            ways.append(Rect("li1.drawing", strap.x0, channel[-1] - half, strap.x1, strap.y0, strap.net))
+    return ways
+
+
+def spine_metal(rules, licon, track, net=None):
+    """met1 of a spine's via on a pad's licon: the via's pad, m1.5 along the trunk and 791_m1.4 across it,
+    and a stub of m1.1 down or up to the trunk where the pad does not reach it."""
+    side, end, half_wire = rules.nm("791_m1.4"), rules.nm("m1.5"), rules.nm("m1.1") // 2
+    x = (licon.x0 + licon.x1) // 2
+    metal = [Rect("met1.drawing", licon.x0 - end, licon.y0 - side, licon.x1 + end, licon.y1 + side, net)]
+    trunk = (track - half_wire, track + half_wire)
+    if metal[0].y0 > trunk[1] or metal[0].y1 < trunk[0]:
+        low, high = min(metal[0].y0, trunk[0]), max(metal[0].y1, trunk[1])
+        metal.append(Rect("met1.drawing", x - half_wire, low, x + half_wire, high, net))
+    return metal
+
+
+def place_pads(rules, drawing, rows, spines=None):
+    """One pad per poly group; a spine's pad (spines: net -> met1 track) carries the met1 of its via.
+    Raises Blocked for the first group that no candidate fits."""
     size = rules.nm("licon.3")
     side, end = rules.nm("licon.8"), rules.nm("licon.8a")
     li_end = rules.nm("li.5")
@@ -242,37 +387,48 @@ def place_pads(rules, drawing, rows):
     half_poly = poly_space // 2
     length = rules.nm("gate_length")
     p_diffusion = [rect for rect in rows.diffusion if rect.y0 >= rules.nm("nwell_bottom")]
-    y_rows = pad_rows(rules)
+    forms = pad_forms(rules)
     height = rules.nm("height")
     rail_keep = rules.nm("rail_li_width") // 2 + li_space
-    signal_straps = [strap for strap in rows.straps if strap.net not in RAILS]
 
+    edge = frame.cell_width(rules, drawing)
+    spines = spines or {}
+    metal_space, half_wire = rules.nm("m1.2"), rules.nm("m1.1") // 2
+    trunks = [Rect("met1.drawing", 0, track - half_wire, edge, track + half_wire, net) for net, track in spines.items()]
+    ways = corridors(rules, rows)
+    signal_straps = [strap for strap in rows.straps if strap.net not in RAILS]
     placed_poly = []
     pads = []
     for group in groups(rows.columns):
         own = [rows.gate_polys[member] for member in group.members]
         others = [rect for key, rect in rows.gate_polys.items() if key not in group.members] + placed_poly
         gate_xs = [rows.x(rows.plan.steps[index]) for index, _ in group.members]
-        # Pads that leave the signal straps a free way through the channel are tried first.
+        # Pads that leave every signal strap its way into the channel are tried first, then those over
+        # a rail column, a spine's pads nearest its track, and those nearest the group's gates.
         split = _split_half(group, rows)
         candidates = []
-        for y in y_rows:
+        track = spines.get(group.net)
+        for rank, (y, flat) in enumerate(forms):
             for index, _ in group.members:
                 for offset in PAD_OFFSETS:
                     x = rows.x(rows.plan.steps[index] + offset)
-                    blocked = sum(1 for strap in signal_straps if abs((strap.x0 + strap.x1) // 2 - x) < 2 * li_space)
+                    li1 = pad_li1(rules, x, y, flat, group.net)
+                    crossed = sum(1 for way in ways if way.net != group.net and not spaced(li1, way, li_space))
+                    near = sum(1 for strap in signal_straps if abs((strap.x0 + strap.x1) // 2 - x) < 2 * li_space)
+                    blocked = (crossed, near, abs(y - track) if track is not None else 0)
                     # The halves of a split column take pads on opposite sides of their gate, as far
                     # out as they fit, the nfet's low and the pfet's high, so that their poly keeps
-                    # poly.2 apart.
-                    rank, reach = y_rows.index(y), abs(offset)
+                    # poly.2 apart; that comes before the ways of the straps.
+                    order, reach = rank, abs(offset)
                     wrong_side = False
                     if split:
                         low_half = group.members[0][1] == "n"
                         wrong_side = offset >= 0 if low_half else offset <= 0
-                        rank, reach = (y if low_half else -y), -abs(offset)
-                    candidates.append((wrong_side, blocked, rank, reach, x, y))
-        found = None
-        for *_, x, y, flat in sorted(candidate + (flat,) for candidate in candidates for flat in (False, True)):
+                        blocked, order, reach = (y if low_half else -y, blocked, flat), 0, -abs(offset)
+                    candidates.append((wrong_side, blocked, reach, x, order, y, flat))
+        # A pad that would widen the cell is taken only when no other one fits.
+        found = wider = None
+        for *_, x, _, y, flat in sorted(candidates):
             candidate = _pad_shapes(rules, group, rows, own, gate_xs, x, y, flat)
             if candidate is None:
                 continue
@@ -297,11 +453,27 @@ def place_pads(rules, drawing, rows):
             outside_band = npc.y0 < rules.nm("npc_bottom") or npc.y1 > rules.nm("npc_top")
             if outside_band and npc.x0 < rules.nm("npc.2") // 2:
                 continue
+            metal = []
+            if track is not None:
+                metal = spine_metal(rules, licon, track, group.net)
+                if metal[0].x0 < metal_space // 2:
+                    continue
+                if not all(spaced(rect, other, metal_space) for rect in metal for other in trunks
+                           if other.net != group.net):
+                    continue
+                if not all(spaced(rect, other, metal_space) for rect in metal
+                           for pad in pads if pad.net != group.net for other in pad.metal):
+                    continue
             li_others = drawing.on("li1.drawing") + [pad.li1 for pad in pads]
-            if not all(spaced(li1, other, li_space) for other in li_others):
+            if not all(spaced(li1, other, li_space) for other in li_others if other.net != group.net):
                 continue
-            found = Pad(group.net, licon, fixed, li1, npc)
+            pad = Pad(group.net, licon, fixed, li1, npc, metal)
+            if frame.cell_width(rules, Drawing(fixed + [li1]), 0, [npc] if outside_band else ()) > edge:
+                wider = wider or pad
+                continue
+            found = pad
             break
+        found = found or wider
         if found is None:
             raise Blocked(group)
         pads.append(found)
@@ -369,7 +541,7 @@ def _split_half(group, rows):
     return kind in ("n", "p") and rows.columns[index].split
 
 
-def with_pads(rules, build_rows, columns):
+def with_pads(rules, build_rows, columns, spines=None):
     """Draw the rows, widening the gap left of a blocked group one half-step at a time until every pad fits.
 
     build_rows(extra) draws into a fresh drawing and returns (drawing, rows).
@@ -378,7 +550,7 @@ def with_pads(rules, build_rows, columns):
     for _ in range(WIDENINGS):
         drawing, rows = build_rows(extra)
         try:
-            return drawing, rows, place_pads(rules, drawing, rows)
+            return drawing, rows, place_pads(rules, drawing, rows, spines)
         except Blocked as blocked:
             first = blocked.group.members[0][0]
             last = blocked.group.members[-1][0]
@@ -399,7 +571,8 @@ def add_npc(rules, drawing, pads, rows):
     shapes = list(band)
     for pad in pads:
         shapes.append(drawing.add("npc.drawing", pad.npc.x0, pad.npc.y0, pad.npc.x1, pad.npc.y1))
-    for _ in range(len(shapes)):
+    rounds = len(shapes) + 1
+    for _ in range(rounds):
         fills = []
         for index, first in enumerate(shapes):
             for second in shapes[index + 1:]:
@@ -414,6 +587,8 @@ def add_npc(rules, drawing, pads, rows):
                 raise RowError(f"npc between pads at ({fill.x0 / 1000}, {fill.y0 / 1000}) "
                                "comes within licon.4 of a diffusion contact")
             shapes.append(drawing.add("npc.drawing", fill.x0, fill.y0, fill.x1, fill.y1))
+    else:
+        raise RowError(f"npc gaps under npc.2 are still open after {rounds} rounds of filling")
 
 
 def _touch(first, second):

@@ -14,6 +14,8 @@ KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
 SITE = "unithd"
+VIA_PAD = "M1M2_PR"
+VIA_PAD_SIZE = {"m1m2_pad_length": 0, "m1m2_pad_width": 1}
 SIGNOFF_VARIANT = "full"
 MODEL_PREFIX = "sky130_fd_pr__"
 SECTIONS = ("klayout", "klayout_full", "magic", "model", "row")
@@ -545,6 +547,7 @@ TRACKS = {
     "track_pitch_x": ("li1", "X", 1),
     "track_offset_y": ("met1", "Y", 0),
     "track_pitch_y": ("met1", "Y", 1),
+    "met1_pitch_x": ("met1", "X", 1),
 }
 CELL_EDGES = {
     "nwell_bottom": ("nwell.drawing", "bottom"),
@@ -558,28 +561,35 @@ CELL_KEYS = set(CELL_EDGES) | set(RAILS) | {"nwell_overhang"}
 
 
 def read_techlef(path):
-    grid = site = None
-    in_site = False
+    """The manufacturing grid, the site's size and the size of the met1 pad of VIA_PAD, each with the
+    place and text of its line."""
+    grid = site = pad = None
+    block = layer = None
     for number, text in enumerate(read_lines(path), 1):
         words = text.split()
         try:
             if words[:1] == ["MANUFACTURINGGRID"]:
                 grid = (float(words[1]), place(path, number), text.strip())
-            elif words[:2] == ["SITE", SITE]:
-                in_site = True
-            elif in_site and words[:1] == ["END"]:
-                in_site = False
-            elif in_site and words[:1] == ["SIZE"]:
+            elif words[:2] in (["SITE", SITE], ["VIA", VIA_PAD]):
+                block, layer = words[1], None
+            elif block and words[:1] == ["END"]:
+                block = None
+            elif block == SITE and words[:1] == ["SIZE"]:
                 if words[2] != "BY":
                     raise ValueError
                 site = ((float(words[1]), float(words[3])), place(path, number), text.strip())
+            elif block == VIA_PAD and words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif block == VIA_PAD and layer == "met1" and words[:1] == ["RECT"]:
+                size = (round(float(words[3]) - float(words[1]), 6), round(float(words[4]) - float(words[2]), 6))
+                pad = (size, place(path, number), text.strip())
         except (IndexError, ValueError):
             raise TraceError(f"{place(path, number)}: cannot read {text.strip()}") from None
     if grid is None:
         raise TraceError(f"{path} has no MANUFACTURINGGRID")
     if site is None:
         raise TraceError(f"{path} has no size for SITE {SITE}")
-    return grid, site
+    return grid, site, pad
 
 
 def read_tracks(path):
@@ -678,7 +688,7 @@ def trace_row(values, grid, kit):
     traces = []
 
     # Grid and site
-    (grid_value, grid_where, grid_text), (size, site_where, site_text) = read_techlef(kit.techlef)
+    (grid_value, grid_where, grid_text), (size, site_where, site_text), pad = read_techlef(kit.techlef)
     trace = Trace("grid", "grid", grid, grid_where, grid_text)
     if not same(grid, grid_value):
         trace.fault = mismatch("grid", grid, grid_value, grid_where)
@@ -688,6 +698,17 @@ def trace_row(values, grid, kit):
         if not same(values[name], size[SITE_SIZE[name]]):
             trace.fault = mismatch(name, values[name], size[SITE_SIZE[name]], site_where)
         traces.append(trace)
+
+    # The block router's via to met2
+    for name in [name for name in values if name in VIA_PAD_SIZE]:
+        trace = Trace("row", name, values[name])
+        traces.append(trace)
+        if pad is None:
+            trace.fault = f"{kit.techlef.name} has no met1 pad in VIA {VIA_PAD}"
+            continue
+        size, trace.where, trace.text = pad
+        if not same(values[name], size[VIA_PAD_SIZE[name]]):
+            trace.fault = mismatch(name, values[name], size[VIA_PAD_SIZE[name]], trace.where)
 
     # Routing tracks
     # Each axis is traced to the layer that routes along it (li1 vertical, met1 horizontal).

@@ -10,3 +10,5 @@ ORDER = [
     ("MN31", "MP35"), ("MN34", "MP32"), ("MN33", "MP34"),
     ("MN32", "MP33"), ("MN35", "MP36"),
 ]
+SPINES = ["clkn", "clkp"]
+CLOCKS = ["CLK"]
