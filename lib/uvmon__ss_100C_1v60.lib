@@ -84,9 +84,9 @@ library ("uvmon__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0025235937;
-            rise_capacitance : 0.0025231375;
-            fall_capacitance : 0.0025240500;
+            capacitance : 0.0025293656;
+            rise_capacitance : 0.0025288813;
+            fall_capacitance : 0.0025298500;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -95,7 +95,7 @@ library ("uvmon__ss_100C_1v60") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.1800000000;
-            max_transition : 2.0620900000;
+            max_transition : 2.0624500000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -105,46 +105,46 @@ library ("uvmon__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0196132000, 0.0249662000, 0.0389194000, 0.0760415000, 0.1713510000, 0.4354710000, 1.1232900000", \
-                    "0.0247241000, 0.0300441000, 0.0441130000, 0.0813831000, 0.1767850000, 0.4409450000, 1.1287900000", \
-                    "0.0353825000, 0.0422212000, 0.0564547000, 0.0938290000, 0.1893580000, 0.4535920000, 1.1414700000", \
-                    "0.0485764000, 0.0598521000, 0.0820028000, 0.1220030000, 0.2175830000, 0.4818800000, 1.1697900000", \
-                    "0.0623662000, 0.0812561000, 0.1186280000, 0.1825470000, 0.2854870000, 0.5496870000, 1.2375300000", \
-                    "0.0683356000, 0.0982353000, 0.1593190000, 0.2662700000, 0.4284590000, 0.7072600000, 1.3946400000", \
-                    "0.0489105000, 0.0934060000, 0.1871950000, 0.3596150000, 0.6292720000, 1.0508400000, 1.7570600000");
+                    values("0.0198557000, 0.0251971000, 0.0391471000, 0.0762682000, 0.1715790000, 0.4356980000, 1.1235200000", \
+                    "0.0249573000, 0.0302770000, 0.0443389000, 0.0816098000, 0.1770120000, 0.4411730000, 1.1290100000", \
+                    "0.0357116000, 0.0424829000, 0.0566822000, 0.0940522000, 0.1895850000, 0.4538200000, 1.1416900000", \
+                    "0.0491010000, 0.0602681000, 0.0822931000, 0.1222260000, 0.2178080000, 0.4821060000, 1.1700200000", \
+                    "0.0632109000, 0.0819388000, 0.1190910000, 0.1828380000, 0.2857090000, 0.5499100000, 1.2377500000", \
+                    "0.0696479000, 0.0993051000, 0.1600690000, 0.2667370000, 0.4287440000, 0.7074820000, 1.3948700000", \
+                    "0.0508066000, 0.0949769000, 0.1883580000, 0.3603700000, 0.6297230000, 1.0511000000, 1.7572800000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0277639000, 0.0354254000, 0.0551813000, 0.1070510000, 0.2396480000, 0.6067870000, 1.5627700000", \
-                    "0.0320177000, 0.0397795000, 0.0599205000, 0.1122670000, 0.2451450000, 0.6124160000, 1.5684500000", \
-                    "0.0440420000, 0.0515693000, 0.0717222000, 0.1245370000, 0.2578830000, 0.6254120000, 1.5815600000", \
-                    "0.0650228000, 0.0765068000, 0.1001640000, 0.1528290000, 0.2865880000, 0.6544950000, 1.6108400000", \
-                    "0.0989091000, 0.1170810000, 0.1545090000, 0.2224120000, 0.3561700000, 0.7243190000, 1.6808600000", \
-                    "0.1531710000, 0.1813390000, 0.2398820000, 0.3468820000, 0.5196430000, 0.8871250000, 1.8434000000", \
-                    "0.2450560000, 0.2874580000, 0.3765630000, 0.5423660000, 0.8133180000, 1.2658700000, 2.2190200000");
+                    values("0.0281074000, 0.0357562000, 0.0555012000, 0.1073680000, 0.2399670000, 0.6071050000, 1.5630900000", \
+                    "0.0323587000, 0.0401108000, 0.0602399000, 0.1125840000, 0.2454630000, 0.6127340000, 1.5687700000", \
+                    "0.0443772000, 0.0518928000, 0.0720389000, 0.1248510000, 0.2581980000, 0.6257300000, 1.5818700000", \
+                    "0.0655550000, 0.0769420000, 0.1004720000, 0.1531400000, 0.2869010000, 0.6548110000, 1.6111600000", \
+                    "0.0997278000, 0.1177510000, 0.1549880000, 0.2227340000, 0.3564780000, 0.7246320000, 1.6811800000", \
+                    "0.1544020000, 0.1823560000, 0.2406210000, 0.3473680000, 0.5199570000, 0.8874320000, 1.8437200000", \
+                    "0.2468830000, 0.2889530000, 0.3776730000, 0.5431040000, 0.8137890000, 1.2661700000, 2.2193300000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0151007000, 0.0223624000, 0.0423234000, 0.0967435000, 0.2373050000, 0.6272350000, 1.6428600000", \
-                    "0.0152486000, 0.0223782000, 0.0423365000, 0.0967502000, 0.2373070000, 0.6272360000, 1.6428600000", \
-                    "0.0222859000, 0.0269075000, 0.0435013000, 0.0967805000, 0.2373210000, 0.6272410000, 1.6428600000", \
-                    "0.0367132000, 0.0436779000, 0.0576853000, 0.1006460000, 0.2373570000, 0.6272400000, 1.6428700000", \
-                    "0.0633689000, 0.0744227000, 0.0962921000, 0.1360790000, 0.2466150000, 0.6272860000, 1.6429100000", \
-                    "0.1079160000, 0.1270250000, 0.1640310000, 0.2261090000, 0.3268240000, 0.6425420000, 1.6430100000", \
-                    "0.1843380000, 0.2144580000, 0.2762120000, 0.3820950000, 0.5383420000, 0.8103030000, 1.6644900000");
+                    values("0.0153787000, 0.0226377000, 0.0426004000, 0.0970190000, 0.2375820000, 0.6275110000, 1.6431400000", \
+                    "0.0155007000, 0.0226638000, 0.0426086000, 0.0970269000, 0.2375830000, 0.6275130000, 1.6431400000", \
+                    "0.0224146000, 0.0270992000, 0.0437455000, 0.0970554000, 0.2375970000, 0.6275180000, 1.6431400000", \
+                    "0.0370398000, 0.0438770000, 0.0578610000, 0.1008790000, 0.2376350000, 0.6275160000, 1.6431500000", \
+                    "0.0638214000, 0.0748395000, 0.0965459000, 0.1362320000, 0.2468530000, 0.6275570000, 1.6431900000", \
+                    "0.1087520000, 0.1276390000, 0.1644590000, 0.2263620000, 0.3269980000, 0.6427900000, 1.6432900000", \
+                    "0.1856370000, 0.2154710000, 0.2769440000, 0.3825290000, 0.5385800000, 0.8104800000, 1.6647600000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0177047000, 0.0268063000, 0.0518527000, 0.1201810000, 0.2967080000, 0.7864300000, 2.0619900000", \
-                    "0.0177395000, 0.0268257000, 0.0518670000, 0.1201840000, 0.2967090000, 0.7864320000, 2.0619900000", \
-                    "0.0201353000, 0.0277935000, 0.0518976000, 0.1202200000, 0.2967170000, 0.7864340000, 2.0619900000", \
-                    "0.0328407000, 0.0403558000, 0.0583521000, 0.1203950000, 0.2967450000, 0.7864610000, 2.0620000000", \
-                    "0.0559596000, 0.0676218000, 0.0913299000, 0.1399090000, 0.2975510000, 0.7865310000, 2.0620400000", \
-                    "0.0963562000, 0.1146990000, 0.1516810000, 0.2181730000, 0.3432930000, 0.7870420000, 2.0620900000", \
-                    "0.1691210000, 0.1972100000, 0.2547330000, 0.3582610000, 0.5253830000, 0.8770380000, 2.0620800000");
+                    values("0.0180462000, 0.0271492000, 0.0521988000, 0.1205290000, 0.2970560000, 0.7867780000, 2.0623400000", \
+                    "0.0180987000, 0.0271671000, 0.0522142000, 0.1205330000, 0.2970570000, 0.7867800000, 2.0623400000", \
+                    "0.0203901000, 0.0280771000, 0.0522290000, 0.1205690000, 0.2970690000, 0.7867840000, 2.0623400000", \
+                    "0.0331357000, 0.0406098000, 0.0586382000, 0.1207280000, 0.2970860000, 0.7868100000, 2.0623500000", \
+                    "0.0564624000, 0.0680234000, 0.0915923000, 0.1401710000, 0.2978930000, 0.7868790000, 2.0623900000", \
+                    "0.0971509000, 0.1152950000, 0.1521060000, 0.2184320000, 0.3435590000, 0.7873870000, 2.0624500000", \
+                    "0.1702880000, 0.1981480000, 0.2554070000, 0.3586830000, 0.5256440000, 0.8773120000, 2.0624200000");
                 }
             }
             internal_power () {
@@ -152,24 +152,24 @@ library ("uvmon__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0057528462, 0.0058385101, 0.0059195818, 0.0059667170, 0.0059860749, 0.0059935891, 0.0059951739", \
-                    "0.0056179502, 0.0057132461, 0.0058347978, 0.0059238370, 0.0059670349, 0.0059855891, 0.0059807739", \
-                    "0.0055165901, 0.0055837580, 0.0057123337, 0.0058438369, 0.0059267148, 0.0059663890, 0.0059791738", \
-                    "0.0055034539, 0.0055347018, 0.0056113575, 0.0057447967, 0.0058609546, 0.0059263888, 0.0059567736", \
-                    "0.0056758375, 0.0056552613, 0.0056469730, 0.0056900762, 0.0057879941, 0.0058751883, 0.0059071732", \
-                    "0.0062856604, 0.0061975643, 0.0060625240, 0.0059193552, 0.0058507131, 0.0058735873, 0.0058735721", \
-                    "0.0079828900, 0.0077811779, 0.0074342336, 0.0069710328, 0.0065071907, 0.0061679849, 0.0060095698");
+                    values("0.0057871662, 0.0058711341, 0.0059513098, 0.0059983970, 0.0060177549, 0.0060255891, 0.0060271739", \
+                    "0.0056514542, 0.0057456621, 0.0058663978, 0.0059553570, 0.0059985549, 0.0060159891, 0.0060127739", \
+                    "0.0055479661, 0.0056150540, 0.0057433897, 0.0058748769, 0.0059580748, 0.0059967890, 0.0060111738", \
+                    "0.0055325739, 0.0055642058, 0.0056412295, 0.0057751967, 0.0058918346, 0.0059567888, 0.0059887736", \
+                    "0.0057026695, 0.0056828773, 0.0056754210, 0.0057195162, 0.0058183941, 0.0059055883, 0.0059375732", \
+                    "0.0063093564, 0.0062227163, 0.0060892280, 0.0059473552, 0.0058798331, 0.0059055873, 0.0059039721", \
+                    "0.0080014180, 0.0078022019, 0.0074583936, 0.0069974328, 0.0065351907, 0.0061967849, 0.0060399698");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("-0.0015323303, -0.0014100891, -0.0012720143, -0.0011844880, -0.0011464359, -0.0011321208, -0.0011293541", \
-                    "-0.0017843654, -0.0016411082, -0.0014309646, -0.0012643774, -0.0011803478, -0.0011445334, -0.0011338723", \
-                    "-0.0020132832, -0.0018964420, -0.0016693688, -0.0014153865, -0.0012526176, -0.0011747441, -0.0011461070", \
-                    "-0.0021302344, -0.0020664492, -0.0019064480, -0.0016343472, -0.0013833048, -0.0012315912, -0.0011689685", \
-                    "-0.0020558388, -0.0020513977, -0.0020031245, -0.0018445117, -0.0015800965, -0.0013418197, -0.0012180162", \
-                    "-0.0015442906, -0.0016258590, -0.0017321778, -0.0017896610, -0.0017027754, -0.0014801002, -0.0012977655", \
-                    "0.0000717291, -0.0001550078, -0.0005355501, -0.0009826686, -0.0013171941, -0.0014204230, -0.0013293795");
+                    values("-0.0014726535, -0.0013526763, -0.0012160783, -0.0011288896, -0.0010907511, -0.0010764824, -0.0010736917", \
+                    "-0.0017252614, -0.0015844570, -0.0013750190, -0.0012088798, -0.0011248214, -0.0010889126, -0.0010782195", \
+                    "-0.0019568992, -0.0018400260, -0.0016138488, -0.0013602425, -0.0011973152, -0.0011192417, -0.0010904894", \
+                    "-0.0020763784, -0.0020121292, -0.0018521280, -0.0015798560, -0.0013284600, -0.0011763096, -0.0011134565", \
+                    "-0.0020046868, -0.0019996697, -0.0019506125, -0.0017912157, -0.0015260405, -0.0012869813, -0.0011627074", \
+                    "-0.0014972138, -0.0015771870, -0.0016817458, -0.0017378850, -0.0016498794, -0.0014260698, -0.0012428855", \
+                    "0.0001124225, -0.0001112875, -0.0004882781, -0.0009327422, -0.0012656485, -0.0013675318, -0.0012752643");
                 }
             }
         }
@@ -208,9 +208,9 @@ library ("uvmon__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0096288437;
-            rise_capacitance : 0.0096271875;
-            fall_capacitance : 0.0096305000;
+            capacitance : 0.0096427188;
+            rise_capacitance : 0.0096410625;
+            fall_capacitance : 0.0096443750;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,7 +219,7 @@ library ("uvmon__ss_100C_1v60") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.7200000000;
-            max_transition : 2.0613500000;
+            max_transition : 2.0609900000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -229,46 +229,46 @@ library ("uvmon__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0190810000, 0.0244668000, 0.0384470000, 0.0755757000, 0.1708870000, 0.4350080000, 1.1228300000", \
-                    "0.0241969000, 0.0295429000, 0.0436369000, 0.0809196000, 0.1763220000, 0.4404830000, 1.1283200000", \
-                    "0.0346430000, 0.0416481000, 0.0559778000, 0.0933662000, 0.1888940000, 0.4531290000, 1.1410000000", \
-                    "0.0473719000, 0.0589145000, 0.0813715000, 0.1215450000, 0.2171180000, 0.4814180000, 1.1693300000", \
-                    "0.0603438000, 0.0796860000, 0.1175700000, 0.1819150000, 0.2850270000, 0.5492270000, 1.2370600000", \
-                    "0.0652511000, 0.0957498000, 0.1575760000, 0.2652150000, 0.4278480000, 0.7067980000, 1.3941800000", \
-                    "0.0444017000, 0.0896819000, 0.1844760000, 0.3578730000, 0.6282540000, 1.0502700000, 1.7566000000");
+                    values("0.0188622000, 0.0242675000, 0.0382578000, 0.0753898000, 0.1707030000, 0.4348230000, 1.1226500000", \
+                    "0.0239748000, 0.0293446000, 0.0434438000, 0.0807336000, 0.1761370000, 0.4402980000, 1.1281400000", \
+                    "0.0343308000, 0.0414088000, 0.0557888000, 0.0931792000, 0.1887090000, 0.4529440000, 1.1408200000", \
+                    "0.0468402000, 0.0585181000, 0.0811095000, 0.1213580000, 0.2169310000, 0.4812340000, 1.1691500000", \
+                    "0.0594667000, 0.0790122000, 0.1171180000, 0.1816540000, 0.2848400000, 0.5490430000, 1.2368800000", \
+                    "0.0638698000, 0.0946504000, 0.1568250000, 0.2647660000, 0.4275950000, 0.7066110000, 1.3940000000", \
+                    "0.0423838000, 0.0880286000, 0.1833010000, 0.3571310000, 0.6278290000, 1.0500400000, 1.7564200000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0271785000, 0.0348694000, 0.0546497000, 0.1065280000, 0.2391270000, 0.6062650000, 1.5622500000", \
-                    "0.0314279000, 0.0392101000, 0.0593810000, 0.1117410000, 0.2446220000, 0.6118930000, 1.5679300000", \
-                    "0.0434129000, 0.0510159000, 0.0711776000, 0.1240080000, 0.2573590000, 0.6248890000, 1.5810300000", \
-                    "0.0640576000, 0.0757275000, 0.0996100000, 0.1522970000, 0.2860640000, 0.6539720000, 1.6103200000", \
-                    "0.0973871000, 0.1158500000, 0.1536430000, 0.2218510000, 0.3556450000, 0.7237960000, 1.6803400000", \
-                    "0.1508280000, 0.1794260000, 0.2385150000, 0.3460050000, 0.5190940000, 0.8866030000, 1.8428800000", \
-                    "0.2415280000, 0.2845570000, 0.3744670000, 0.5409960000, 0.8124670000, 1.2653500000, 2.2185000000");
+                    values("0.0268706000, 0.0345826000, 0.0543838000, 0.1062700000, 0.2388720000, 0.6060100000, 1.5620000000", \
+                    "0.0311201000, 0.0389184000, 0.0591087000, 0.1114810000, 0.2443650000, 0.6116370000, 1.5676700000", \
+                    "0.0430816000, 0.0507285000, 0.0709006000, 0.1237450000, 0.2571010000, 0.6246330000, 1.5807800000", \
+                    "0.0635427000, 0.0753175000, 0.0993239000, 0.1520300000, 0.2858050000, 0.6537160000, 1.6100600000", \
+                    "0.0965686000, 0.1151930000, 0.1531900000, 0.2215660000, 0.3553840000, 0.7235390000, 1.6800800000", \
+                    "0.1495310000, 0.1783990000, 0.2377870000, 0.3455470000, 0.5188180000, 0.8863440000, 1.8426200000", \
+                    "0.2395830000, 0.2829810000, 0.3733460000, 0.5402700000, 0.8120260000, 1.2650900000, 2.2182400000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0145026000, 0.0217688000, 0.0417344000, 0.0961557000, 0.2367180000, 0.6266480000, 1.6422700000", \
-                    "0.0147259000, 0.0217844000, 0.0417405000, 0.0961557000, 0.2367190000, 0.6266500000, 1.6422800000", \
-                    "0.0220436000, 0.0265010000, 0.0429668000, 0.0961902000, 0.2367330000, 0.6266520000, 1.6422800000", \
-                    "0.0362778000, 0.0432870000, 0.0573644000, 0.1001480000, 0.2367650000, 0.6266620000, 1.6422900000", \
-                    "0.0624785000, 0.0738594000, 0.0959126000, 0.1357820000, 0.2461130000, 0.6267100000, 1.6423200000", \
-                    "0.1064760000, 0.1258440000, 0.1632920000, 0.2256520000, 0.3264890000, 0.6420200000, 1.6424200000", \
-                    "0.1820680000, 0.2126140000, 0.2749450000, 0.3813620000, 0.5379130000, 0.8099530000, 1.6639500000");
+                    values("0.0142114000, 0.0214752000, 0.0414405000, 0.0958627000, 0.2364250000, 0.6263560000, 1.6419800000", \
+                    "0.0144778000, 0.0215020000, 0.0414402000, 0.0958663000, 0.2364250000, 0.6263570000, 1.6419800000", \
+                    "0.0219133000, 0.0262742000, 0.0426839000, 0.0958933000, 0.2364390000, 0.6263580000, 1.6419900000", \
+                    "0.0359435000, 0.0430153000, 0.0571950000, 0.0998839000, 0.2364680000, 0.6263720000, 1.6419900000", \
+                    "0.0619639000, 0.0734511000, 0.0956481000, 0.1355960000, 0.2458480000, 0.6264210000, 1.6420200000", \
+                    "0.1055810000, 0.1251440000, 0.1628510000, 0.2253910000, 0.3262860000, 0.6417500000, 1.6421200000", \
+                    "0.1807170000, 0.2114870000, 0.2742040000, 0.3809180000, 0.5376410000, 0.8097480000, 1.6636600000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0169671000, 0.0260701000, 0.0511159000, 0.1194450000, 0.2959720000, 0.7856930000, 2.0612500000", \
-                    "0.0170138000, 0.0260985000, 0.0511247000, 0.1194510000, 0.2959740000, 0.7856960000, 2.0612500000", \
-                    "0.0196012000, 0.0271570000, 0.0511735000, 0.1194720000, 0.2959800000, 0.7856980000, 2.0612600000", \
-                    "0.0320690000, 0.0397352000, 0.0577472000, 0.1196720000, 0.2960180000, 0.7857200000, 2.0612700000", \
-                    "0.0547517000, 0.0666677000, 0.0906729000, 0.1393100000, 0.2968170000, 0.7857930000, 2.0612900000", \
-                    "0.0944632000, 0.1132360000, 0.1506650000, 0.2175340000, 0.3426850000, 0.7863080000, 2.0613500000", \
-                    "0.1662040000, 0.1948930000, 0.2530910000, 0.3572330000, 0.5247440000, 0.8764160000, 2.0613500000");
+                    values("0.0166055000, 0.0257040000, 0.0507496000, 0.1190770000, 0.2956050000, 0.7853260000, 2.0608900000", \
+                    "0.0166543000, 0.0257126000, 0.0507644000, 0.1190820000, 0.2956050000, 0.7853280000, 2.0608900000", \
+                    "0.0193236000, 0.0268227000, 0.0508021000, 0.1190950000, 0.2956160000, 0.7853320000, 2.0608900000", \
+                    "0.0317258000, 0.0394847000, 0.0574677000, 0.1193070000, 0.2956540000, 0.7853500000, 2.0609000000", \
+                    "0.0541930000, 0.0662626000, 0.0903556000, 0.1390150000, 0.2964610000, 0.7854240000, 2.0609300000", \
+                    "0.0936173000, 0.1125470000, 0.1501920000, 0.2172370000, 0.3424100000, 0.7859410000, 2.0609700000", \
+                    "0.1648700000, 0.1938400000, 0.2523630000, 0.3567660000, 0.5244490000, 0.8761120000, 2.0609900000");
                 }
             }
             internal_power () {
@@ -276,24 +276,24 @@ library ("uvmon__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0219167969, 0.0222932767, 0.0226390362, 0.0228335948, 0.0229135912, 0.0229439811, 0.0229439548", \
-                    "0.0213844768, 0.0217879967, 0.0222963161, 0.0226630347, 0.0228367911, 0.0229087810, 0.0228959548", \
-                    "0.0209995167, 0.0212780765, 0.0218051160, 0.0223417546, 0.0226751910, 0.0228319809, 0.0228799546", \
-                    "0.0209732764, 0.0210975962, 0.0214065557, 0.0219446343, 0.0224127906, 0.0226735805, 0.0227999543", \
-                    "0.0216886356, 0.0215996754, 0.0215598349, 0.0217291135, 0.0221215898, 0.0224687798, 0.0225919535", \
-                    "0.0241614338, 0.0237942336, 0.0232371131, 0.0226529517, 0.0223743880, 0.0224687780, 0.0224639517", \
-                    "0.0310015896, 0.0301670294, 0.0287483089, 0.0268726275, 0.0250063839, 0.0236447738, 0.0230079475");
+                    values("0.0213567969, 0.0217468767, 0.0221015962, 0.0222987148, 0.0223791912, 0.0224095811, 0.0224159548", \
+                    "0.0208257568, 0.0212383967, 0.0217563161, 0.0221275147, 0.0223023911, 0.0223743810, 0.0223519548", \
+                    "0.0204460767, 0.0207299165, 0.0212627160, 0.0218047946, 0.0221407910, 0.0222975809, 0.0223519546", \
+                    "0.0204294364, 0.0205540762, 0.0208646357, 0.0214060743, 0.0218767906, 0.0221391805, 0.0222559543", \
+                    "0.0211542356, 0.0210627154, 0.0210207949, 0.0211902335, 0.0215855898, 0.0219327798, 0.0220639535", \
+                    "0.0236401538, 0.0232667136, 0.0227031931, 0.0221159917, 0.0218367880, 0.0219311780, 0.0219359517", \
+                    "0.0305023896, 0.0296567894, 0.0282241489, 0.0263403075, 0.0244703839, 0.0231071738, 0.0224799475");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("-0.0058314812, -0.0053226926, -0.0047540477, -0.0043982527, -0.0042446142, -0.0041873953, -0.0041762775", \
-                    "-0.0068429175, -0.0062501448, -0.0053954840, -0.0047200570, -0.0043815865, -0.0042378875, -0.0041952178", \
-                    "-0.0077474848, -0.0072735122, -0.0063523553, -0.0053258563, -0.0046710498, -0.0043588229, -0.0042441531", \
-                    "-0.0081959455, -0.0079406769, -0.0072977120, -0.0062028610, -0.0051943745, -0.0045864035, -0.0043357658", \
-                    "-0.0078794994, -0.0078655907, -0.0076758899, -0.0070415509, -0.0059817364, -0.0050273974, -0.0045319277", \
-                    "-0.0058037287, -0.0061422041, -0.0065795592, -0.0068164362, -0.0064709737, -0.0055801388, -0.0048507170", \
-                    "0.0007104891, -0.0002201415, -0.0017694902, -0.0035779832, -0.0049243607, -0.0053402457, -0.0049767280");
+                    values("-0.0056463452, -0.0051237326, -0.0045431997, -0.0041830047, -0.0040282142, -0.0039710433, -0.0039598775", \
+                    "-0.0066605495, -0.0060555528, -0.0051888600, -0.0045061530, -0.0041657625, -0.0040216155, -0.0039788338", \
+                    "-0.0075577408, -0.0070798002, -0.0061492033, -0.0051142083, -0.0044559458, -0.0041427429, -0.0040278011", \
+                    "-0.0079961055, -0.0077401649, -0.0070941920, -0.0059933890, -0.0049805185, -0.0043707875, -0.0041196218", \
+                    "-0.0076685074, -0.0076566627, -0.0074682419, -0.0068325749, -0.0057694484, -0.0048125814, -0.0043160877", \
+                    "-0.0055758887, -0.0059212921, -0.0063653192, -0.0066053322, -0.0062595337, -0.0053665228, -0.0046355010", \
+                    "0.0009654075, 0.0000216133, -0.0015425014, -0.0033616472, -0.0047118807, -0.0051276697, -0.0047625360");
                 }
             }
         }

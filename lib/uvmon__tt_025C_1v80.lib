@@ -84,9 +84,9 @@ library ("uvmon__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0025608306;
-            rise_capacitance : 0.0025611778;
-            fall_capacitance : 0.0025604833;
+            capacitance : 0.0025666861;
+            rise_capacitance : 0.0025670889;
+            fall_capacitance : 0.0025662833;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -95,7 +95,7 @@ library ("uvmon__tt_025C_1v80") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.1800000000;
-            max_transition : 1.2946000000;
+            max_transition : 1.2947700000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -105,46 +105,46 @@ library ("uvmon__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0147601000, 0.0187803000, 0.0292467000, 0.0568095000, 0.1272880000, 0.3224220000, 0.8305170000", \
-                    "0.0199254000, 0.0237969000, 0.0342372000, 0.0619252000, 0.1325210000, 0.3277170000, 0.8358400000", \
-                    "0.0279874000, 0.0341394000, 0.0463647000, 0.0739779000, 0.1446680000, 0.3399590000, 0.8481280000", \
-                    "0.0380644000, 0.0478252000, 0.0672941000, 0.1015460000, 0.1720950000, 0.3673850000, 0.8755950000", \
-                    "0.0506067000, 0.0655542000, 0.0964833000, 0.1516430000, 0.2384150000, 0.4333220000, 0.9413460000", \
-                    "0.0653901000, 0.0869247000, 0.1328700000, 0.2193730000, 0.3584340000, 0.5871470000, 1.0942200000", \
-                    "0.0809443000, 0.1112260000, 0.1767050000, 0.3042100000, 0.5215930000, 0.8835770000, 1.4478800000");
+                    values("0.0149374000, 0.0189533000, 0.0294133000, 0.0569760000, 0.1274560000, 0.3225900000, 0.8306850000", \
+                    "0.0200920000, 0.0239572000, 0.0344029000, 0.0620900000, 0.1326880000, 0.3278840000, 0.8360080000", \
+                    "0.0282707000, 0.0343718000, 0.0465238000, 0.0741426000, 0.1448340000, 0.3401260000, 0.8482950000", \
+                    "0.0385002000, 0.0481845000, 0.0675439000, 0.1017070000, 0.1722580000, 0.3675510000, 0.8757620000", \
+                    "0.0512647000, 0.0660946000, 0.0968655000, 0.1518920000, 0.2385750000, 0.4334860000, 0.9415120000", \
+                    "0.0663208000, 0.0876952000, 0.1334480000, 0.2197580000, 0.3586750000, 0.5873060000, 1.0943800000", \
+                    "0.0822294000, 0.1122990000, 0.1775220000, 0.3047780000, 0.5219630000, 0.8838030000, 1.4480300000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0173034000, 0.0219522000, 0.0339278000, 0.0652030000, 0.1449580000, 0.3656770000, 0.9403520000", \
-                    "0.0214469000, 0.0260554000, 0.0381806000, 0.0697517000, 0.1497140000, 0.3705320000, 0.9452480000", \
-                    "0.0293785000, 0.0357102000, 0.0488326000, 0.0805249000, 0.1607560000, 0.3817550000, 0.9565490000", \
-                    "0.0393470000, 0.0489450000, 0.0688532000, 0.1055280000, 0.1857450000, 0.4069070000, 0.9818180000", \
-                    "0.0522427000, 0.0665844000, 0.0968263000, 0.1532530000, 0.2466840000, 0.4674600000, 1.0423100000", \
-                    "0.0678509000, 0.0887299000, 0.1331060000, 0.2179020000, 0.3607290000, 0.6094350000, 1.1830700000", \
-                    "0.0847782000, 0.1146610000, 0.1786690000, 0.3022420000, 0.5160400000, 0.8903680000, 1.5099200000");
+                    values("0.0175107000, 0.0221515000, 0.0341208000, 0.0653940000, 0.1451500000, 0.3658690000, 0.9405440000", \
+                    "0.0216461000, 0.0262543000, 0.0383731000, 0.0699418000, 0.1499050000, 0.3707240000, 0.9454400000", \
+                    "0.0296722000, 0.0359494000, 0.0490201000, 0.0807130000, 0.1609460000, 0.3819460000, 0.9567410000", \
+                    "0.0397764000, 0.0492947000, 0.0691109000, 0.1057120000, 0.1859330000, 0.4070970000, 0.9820090000", \
+                    "0.0528658000, 0.0671096000, 0.0972076000, 0.1535180000, 0.2468680000, 0.4676480000, 1.0425000000", \
+                    "0.0687471000, 0.0894827000, 0.1336660000, 0.2182860000, 0.3609860000, 0.6096190000, 1.1832500000", \
+                    "0.0860448000, 0.1157180000, 0.1794700000, 0.3027920000, 0.5164150000, 0.8906070000, 1.5101100000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0107730000, 0.0162065000, 0.0311480000, 0.0718703000, 0.1770420000, 0.4687940000, 1.2287000000", \
-                    "0.0123032000, 0.0167721000, 0.0311501000, 0.0718737000, 0.1770450000, 0.4687950000, 1.2287000000", \
-                    "0.0199635000, 0.0239690000, 0.0346512000, 0.0719178000, 0.1770590000, 0.4688000000, 1.2287000000", \
-                    "0.0316209000, 0.0380673000, 0.0512444000, 0.0806025000, 0.1772120000, 0.4688330000, 1.2287200000", \
-                    "0.0518449000, 0.0623318000, 0.0831811000, 0.1198400000, 0.1967190000, 0.4688620000, 1.2287900000", \
-                    "0.0871501000, 0.1025980000, 0.1355450000, 0.1945010000, 0.2868210000, 0.5059170000, 1.2289100000", \
-                    "0.1554650000, 0.1764400000, 0.2235000000, 0.3154420000, 0.4634320000, 0.7050180000, 1.2946000000");
+                    values("0.0109827000, 0.0164158000, 0.0313560000, 0.0720773000, 0.1772490000, 0.4690010000, 1.2289100000", \
+                    "0.0124640000, 0.0169702000, 0.0313677000, 0.0720762000, 0.1772510000, 0.4690010000, 1.2289100000", \
+                    "0.0201274000, 0.0240849000, 0.0348107000, 0.0721148000, 0.1772640000, 0.4690080000, 1.2289100000", \
+                    "0.0318494000, 0.0382998000, 0.0514079000, 0.0807616000, 0.1774160000, 0.4690400000, 1.2289200000", \
+                    "0.0523386000, 0.0626488000, 0.0834107000, 0.1199920000, 0.1968950000, 0.4690630000, 1.2289900000", \
+                    "0.0877955000, 0.1031310000, 0.1359100000, 0.1947310000, 0.2869650000, 0.5060910000, 1.2291200000", \
+                    "0.1562900000, 0.1771840000, 0.2240710000, 0.3158230000, 0.4636560000, 0.7051520000, 1.2947700000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0101280000, 0.0155296000, 0.0304067000, 0.0709941000, 0.1758530000, 0.4667580000, 1.2244700000", \
-                    "0.0107425000, 0.0156354000, 0.0304180000, 0.0710033000, 0.1758580000, 0.4667590000, 1.2244700000", \
-                    "0.0167671000, 0.0209396000, 0.0324862000, 0.0710635000, 0.1758740000, 0.4667690000, 1.2244700000", \
-                    "0.0271074000, 0.0335469000, 0.0468030000, 0.0773639000, 0.1758900000, 0.4667950000, 1.2244800000", \
-                    "0.0453783000, 0.0551683000, 0.0755146000, 0.1127690000, 0.1913460000, 0.4669310000, 1.2245600000", \
-                    "0.0791111000, 0.0932865000, 0.1232120000, 0.1797460000, 0.2738920000, 0.4962910000, 1.2246200000", \
-                    "0.1453550000, 0.1651680000, 0.2079430000, 0.2905090000, 0.4324480000, 0.6796260000, 1.2757900000");
+                    values("0.0103351000, 0.0157383000, 0.0306124000, 0.0712004000, 0.1760600000, 0.4669650000, 1.2246700000", \
+                    "0.0109038000, 0.0158224000, 0.0306263000, 0.0712062000, 0.1760630000, 0.4669660000, 1.2246700000", \
+                    "0.0169573000, 0.0210697000, 0.0326494000, 0.0712728000, 0.1760840000, 0.4669760000, 1.2246800000", \
+                    "0.0273751000, 0.0337436000, 0.0469478000, 0.0775342000, 0.1760950000, 0.4670050000, 1.2246900000", \
+                    "0.0457794000, 0.0555299000, 0.0757443000, 0.1129110000, 0.1915040000, 0.4671370000, 1.2247700000", \
+                    "0.0796968000, 0.0937880000, 0.1235550000, 0.1799860000, 0.2740340000, 0.4964660000, 1.2248200000", \
+                    "0.1461850000, 0.1658580000, 0.2084650000, 0.2908620000, 0.4326750000, 0.6797640000, 1.2759600000");
                 }
             }
             internal_power () {
@@ -152,24 +152,24 @@ library ("uvmon__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("0.0070287119, 0.0071744039, 0.0073463399, 0.0074638799, 0.0075178798, 0.0075401996, 0.0075491991", \
-                    "0.0068632019, 0.0069805079, 0.0071737199, 0.0073609199, 0.0074690998, 0.0075185996, 0.0075257991", \
-                    "0.0068318819, 0.0068803559, 0.0070018199, 0.0072035999, 0.0073758598, 0.0074735996, 0.0075149991", \
-                    "0.0070036919, 0.0069905159, 0.0070021799, 0.0070952399, 0.0072588598, 0.0073943996, 0.0074681991", \
-                    "0.0077016959, 0.0075959279, 0.0074428199, 0.0072998999, 0.0072649798, 0.0073331996, 0.0073889991", \
-                    "0.0096845759, 0.0094322159, 0.0090095399, 0.0084590998, 0.0079401598, 0.0076067996, 0.0074375990", \
-                    "0.0147709798, 0.0142963198, 0.0134126998, 0.0121402798, 0.0106840797, 0.0092429995, 0.0082529990");
+                    values("0.0070721999, 0.0072159479, 0.0073864799, 0.0075036599, 0.0075578398, 0.0075797996, 0.0075887991", \
+                    "0.0069038459, 0.0070205759, 0.0072131399, 0.0074003399, 0.0075088798, 0.0075581996, 0.0075653991", \
+                    "0.0068686919, 0.0069174899, 0.0070397999, 0.0072421199, 0.0074150998, 0.0075131996, 0.0075545991", \
+                    "0.0070375499, 0.0070253099, 0.0070379999, 0.0071323199, 0.0072970198, 0.0074321996, 0.0075077991", \
+                    "0.0077314499, 0.0076275539, 0.0074764799, 0.0073351799, 0.0073018798, 0.0073709996, 0.0074285991", \
+                    "0.0097077959, 0.0094588379, 0.0090399599, 0.0084923998, 0.0079754398, 0.0076427996, 0.0074753990", \
+                    "0.0147848758, 0.0143150398, 0.0134377198, 0.0121705198, 0.0107171997, 0.0092789995, 0.0082889990");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0035000000, 0.0095000000, 0.0250000000, 0.0680000000, 0.1800000000");
-                    values("-0.0021984591, -0.0020276583, -0.0018186951, -0.0016761567, -0.0016118547, -0.0015847979, -0.0015755308", \
-                    "-0.0025057976, -0.0023319008, -0.0020551496, -0.0018027716, -0.0016670366, -0.0016064800, -0.0015832035", \
-                    "-0.0027197786, -0.0026088998, -0.0023558186, -0.0020226566, -0.0017801781, -0.0016543714, -0.0016032849", \
-                    "-0.0027274441, -0.0026945773, -0.0025683601, -0.0022884781, -0.0019653722, -0.0017416509, -0.0016388954", \
-                    "-0.0022567341, -0.0023486253, -0.0024306681, -0.0023918781, -0.0021672322, -0.0018798683, -0.0017047204", \
-                    "-0.0004616315, -0.0007907573, -0.0012948443, -0.0017649143, -0.0019890732, -0.0019253594, -0.0017610618", \
-                    "0.0045078658, 0.0038759206, 0.0026745838, 0.0010511062, -0.0003116967, -0.0011742286, -0.0014917821");
+                    values("-0.0021229491, -0.0019546323, -0.0017477949, -0.0016058451, -0.0015415107, -0.0015143837, -0.0015050842", \
+                    "-0.0024318896, -0.0022593788, -0.0019843016, -0.0017326472, -0.0015968456, -0.0015361018, -0.0015127821", \
+                    "-0.0026492906, -0.0025387178, -0.0022858886, -0.0019530326, -0.0017103525, -0.0015842002, -0.0015328995", \
+                    "-0.0026614741, -0.0026272033, -0.0025003741, -0.0022199161, -0.0018962162, -0.0016718235, -0.0015687008", \
+                    "-0.0021967401, -0.0022858053, -0.0023654721, -0.0023250981, -0.0020992282, -0.0018107303, -0.0016348534", \
+                    "-0.0004119173, -0.0007362137, -0.0012343985, -0.0017005427, -0.0019227072, -0.0018573914, -0.0016918572", \
+                    "0.0045453058, 0.0039193006, 0.0027263698, 0.0011110156, -0.0002474961, -0.0011078356, -0.0014237061");
                 }
             }
         }
@@ -208,9 +208,9 @@ library ("uvmon__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0097775278;
-            rise_capacitance : 0.0097787222;
-            fall_capacitance : 0.0097763333;
+            capacitance : 0.0097913611;
+            rise_capacitance : 0.0097924444;
+            fall_capacitance : 0.0097902778;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,7 +219,7 @@ library ("uvmon__tt_025C_1v80") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.7200000000;
-            max_transition : 1.2943300000;
+            max_transition : 1.2941400000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -229,46 +229,46 @@ library ("uvmon__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0144475000, 0.0184884000, 0.0289687000, 0.0565386000, 0.1270190000, 0.3221530000, 0.8302490000", \
-                    "0.0196364000, 0.0235214000, 0.0339584000, 0.0616559000, 0.1322520000, 0.3274490000, 0.8355720000", \
-                    "0.0274666000, 0.0337342000, 0.0460969000, 0.0737058000, 0.1443990000, 0.3396910000, 0.8478600000", \
-                    "0.0372459000, 0.0471826000, 0.0668583000, 0.1012790000, 0.1718280000, 0.3671170000, 0.8753270000", \
-                    "0.0493967000, 0.0645743000, 0.0957842000, 0.1512100000, 0.2381510000, 0.4330530000, 0.9410800000", \
-                    "0.0636908000, 0.0855205000, 0.1318230000, 0.2186840000, 0.3580210000, 0.5868840000, 1.0939500000", \
-                    "0.0786326000, 0.1092670000, 0.1752080000, 0.3031720000, 0.5209320000, 0.8831880000, 1.4476100000");
+                    values("0.0142878000, 0.0183369000, 0.0288257000, 0.0564006000, 0.1268820000, 0.3220170000, 0.8301120000", \
+                    "0.0194814000, 0.0233755000, 0.0338129000, 0.0615173000, 0.1321150000, 0.3273120000, 0.8354360000", \
+                    "0.0271772000, 0.0335160000, 0.0459556000, 0.0735643000, 0.1442610000, 0.3395540000, 0.8477240000", \
+                    "0.0367908000, 0.0468313000, 0.0666239000, 0.1011400000, 0.1716890000, 0.3669790000, 0.8751900000", \
+                    "0.0487172000, 0.0640300000, 0.0954002000, 0.1509770000, 0.2380120000, 0.4329140000, 0.9409440000", \
+                    "0.0627192000, 0.0847294000, 0.1312420000, 0.2183080000, 0.3577970000, 0.5867470000, 1.0938100000", \
+                    "0.0772831000, 0.1081340000, 0.1743700000, 0.3026000000, 0.5205730000, 0.8829810000, 1.4474800000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0170249000, 0.0216867000, 0.0336732000, 0.0649533000, 0.1447090000, 0.3654280000, 0.9401030000", \
-                    "0.0211749000, 0.0257865000, 0.0379220000, 0.0695004000, 0.1494640000, 0.3702820000, 0.9449980000", \
-                    "0.0289665000, 0.0353779000, 0.0485765000, 0.0802723000, 0.1605060000, 0.3815050000, 0.9562990000", \
-                    "0.0387287000, 0.0484456000, 0.0684915000, 0.1052760000, 0.1854920000, 0.4066550000, 0.9815670000", \
-                    "0.0513267000, 0.0658159000, 0.0962750000, 0.1528790000, 0.2464330000, 0.4672080000, 1.0420600000", \
-                    "0.0665079000, 0.0876118000, 0.1322840000, 0.2173490000, 0.3603670000, 0.6091850000, 1.1828100000", \
-                    "0.0828453000, 0.1130370000, 0.1774740000, 0.3014340000, 0.5154990000, 0.8900340000, 1.5096700000");
+                    values("0.0168393000, 0.0215126000, 0.0335124000, 0.0647978000, 0.1445550000, 0.3652750000, 0.9399490000", \
+                    "0.0209928000, 0.0256127000, 0.0377570000, 0.0693437000, 0.1493090000, 0.3701280000, 0.9448450000", \
+                    "0.0286864000, 0.0351570000, 0.0484125000, 0.0801140000, 0.1603510000, 0.3813510000, 0.9561450000", \
+                    "0.0383034000, 0.0480965000, 0.0682489000, 0.1051170000, 0.1853360000, 0.4065010000, 0.9814130000", \
+                    "0.0506779000, 0.0652882000, 0.0958925000, 0.1526340000, 0.2462770000, 0.4670530000, 1.0419000000", \
+                    "0.0655603000, 0.0868414000, 0.1317210000, 0.2169760000, 0.3601310000, 0.6090290000, 1.1826600000", \
+                    "0.0815044000, 0.1119220000, 0.1766550000, 0.3008830000, 0.5151360000, 0.8898170000, 1.5095200000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0104242000, 0.0158611000, 0.0308037000, 0.0715254000, 0.1766980000, 0.4684510000, 1.2283600000", \
-                    "0.0120562000, 0.0164903000, 0.0308147000, 0.0715336000, 0.1767010000, 0.4684520000, 1.2283600000", \
-                    "0.0196867000, 0.0238420000, 0.0343875000, 0.0715863000, 0.1767170000, 0.4684550000, 1.2283600000", \
-                    "0.0312466000, 0.0377051000, 0.0509988000, 0.0803462000, 0.1768710000, 0.4684890000, 1.2283700000", \
-                    "0.0512206000, 0.0618612000, 0.0828471000, 0.1196220000, 0.1964630000, 0.4685280000, 1.2284400000", \
-                    "0.0862683000, 0.1018800000, 0.1350270000, 0.1941760000, 0.2866200000, 0.5056370000, 1.2285600000", \
-                    "0.1544010000, 0.1754390000, 0.2226900000, 0.3148960000, 0.4631040000, 0.7048260000, 1.2943300000");
+                    values("0.0102045000, 0.0156369000, 0.0305817000, 0.0713071000, 0.1764790000, 0.4682310000, 1.2281400000", \
+                    "0.0118700000, 0.0163070000, 0.0306014000, 0.0713151000, 0.1764810000, 0.4682330000, 1.2281400000", \
+                    "0.0194574000, 0.0237242000, 0.0342026000, 0.0713752000, 0.1764980000, 0.4682350000, 1.2281400000", \
+                    "0.0309072000, 0.0375061000, 0.0508084000, 0.0801659000, 0.1766530000, 0.4682700000, 1.2281500000", \
+                    "0.0507381000, 0.0614692000, 0.0825795000, 0.1194550000, 0.1962900000, 0.4683140000, 1.2282200000", \
+                    "0.0855921000, 0.1013060000, 0.1346200000, 0.1939210000, 0.2864600000, 0.5054480000, 1.2283400000", \
+                    "0.1534700000, 0.1746250000, 0.2220720000, 0.3144830000, 0.4628530000, 0.7046780000, 1.2941400000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0097961800, 0.0151976000, 0.0300702000, 0.0706560000, 0.1755150000, 0.4664210000, 1.2241300000", \
-                    "0.0104583000, 0.0153051000, 0.0300952000, 0.0706679000, 0.1755200000, 0.4664220000, 1.2241300000", \
-                    "0.0163892000, 0.0206986000, 0.0322071000, 0.0707181000, 0.1755300000, 0.4664300000, 1.2241300000", \
-                    "0.0265623000, 0.0331696000, 0.0465322000, 0.0770676000, 0.1755650000, 0.4664510000, 1.2241400000", \
-                    "0.0446087000, 0.0545715000, 0.0750845000, 0.1125020000, 0.1910700000, 0.4665930000, 1.2242200000", \
-                    "0.0780098000, 0.0923422000, 0.1225650000, 0.1793030000, 0.2736270000, 0.4959920000, 1.2242900000", \
-                    "0.1437010000, 0.1638470000, 0.2069560000, 0.2898620000, 0.4320290000, 0.6793720000, 1.2754900000");
+                    values("0.0095726100, 0.0149728000, 0.0298501000, 0.0704386000, 0.1752970000, 0.4662020000, 1.2239100000", \
+                    "0.0102549000, 0.0150778000, 0.0298809000, 0.0704489000, 0.1753020000, 0.4662040000, 1.2239100000", \
+                    "0.0161518000, 0.0205592000, 0.0320240000, 0.0704926000, 0.1753070000, 0.4662120000, 1.2239100000", \
+                    "0.0262546000, 0.0329321000, 0.0463639000, 0.0768775000, 0.1753550000, 0.4662290000, 1.2239200000", \
+                    "0.0441286000, 0.0542239000, 0.0748260000, 0.1123410000, 0.1908940000, 0.4663750000, 1.2240000000", \
+                    "0.0773694000, 0.0918298000, 0.1221880000, 0.1790400000, 0.2734680000, 0.4958000000, 1.2240800000", \
+                    "0.1427870000, 0.1631040000, 0.2063880000, 0.2894910000, 0.4317830000, 0.6792190000, 1.2753100000");
                 }
             }
             internal_power () {
@@ -276,24 +276,24 @@ library ("uvmon__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0269272798, 0.0275399997, 0.0282551397, 0.0287360996, 0.0289547993, 0.0290465985, 0.0290699964", \
-                    "0.0262947598, 0.0267731997, 0.0275630397, 0.0283242596, 0.0287603993, 0.0289601985, 0.0289799964", \
-                    "0.0261979197, 0.0263935797, 0.0268804797, 0.0276949796, 0.0283895993, 0.0287801985, 0.0289439964", \
-                    "0.0269126997, 0.0268545597, 0.0268948797, 0.0272651395, 0.0279197993, 0.0284597985, 0.0287639964", \
-                    "0.0297401397, 0.0293023796, 0.0286741796, 0.0280920595, 0.0279485992, 0.0282203984, 0.0284399963", \
-                    "0.0377234995, 0.0366859795, 0.0349664395, 0.0327428993, 0.0306539991, 0.0293147983, 0.0286379962", \
-                    "0.0581376592, 0.0562017592, 0.0526183191, 0.0474879590, 0.0416411987, 0.0358667979, 0.0318959959");
+                    values("0.0262128598, 0.0268414197, 0.0275711397, 0.0280582196, 0.0282779993, 0.0283697985, 0.0284039964", \
+                    "0.0255920398, 0.0260753397, 0.0268756197, 0.0276443996, 0.0280835993, 0.0282833985, 0.0283139964", \
+                    "0.0255072597, 0.0257036397, 0.0261923397, 0.0270131396, 0.0277109993, 0.0281051985, 0.0282599964", \
+                    "0.0262335597, 0.0261734397, 0.0262112397, 0.0265820395, 0.0272411993, 0.0277829985, 0.0280799964", \
+                    "0.0290788197, 0.0286333196, 0.0279977396, 0.0274114795, 0.0272681992, 0.0275417984, 0.0277739963", \
+                    "0.0370906195, 0.0360377995, 0.0343020595, 0.0320680793, 0.0299735991, 0.0286343983, 0.0279539962", \
+                    "0.0575441992, 0.0555877792, 0.0519760791, 0.0468241190, 0.0409661987, 0.0351863979, 0.0312119959");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("-0.0084058642, -0.0077048230, -0.0068514023, -0.0062742864, -0.0060156386, -0.0059071413, -0.0058700331", \
-                    "-0.0096335802, -0.0089267970, -0.0078028543, -0.0067833704, -0.0062378206, -0.0059949713, -0.0059019371", \
-                    "-0.0104712702, -0.0100248930, -0.0090063583, -0.0076649084, -0.0066909406, -0.0061868753, -0.0059823311", \
-                    "-0.0104790542, -0.0103544451, -0.0098500083, -0.0087279604, -0.0074321166, -0.0065362093, -0.0061250971", \
-                    "-0.0085616723, -0.0089466071, -0.0092870543, -0.0091370424, -0.0082389087, -0.0070889854, -0.0063882892", \
-                    "-0.0013192790, -0.0026658692, -0.0047180265, -0.0066194566, -0.0075227988, -0.0072699775, -0.0066132193", \
-                    "0.0186369113, 0.0160702505, 0.0112115152, 0.0046687132, -0.0008052881, -0.0042629058, -0.0055351896");
+                    values("-0.0081735562, -0.0074560630, -0.0065862803, -0.0060023784, -0.0057420926, -0.0056333433, -0.0055961451", \
+                    "-0.0094000662, -0.0086824110, -0.0075429523, -0.0065135144, -0.0059649226, -0.0057211373, -0.0056280851", \
+                    "-0.0102187842, -0.0097742430, -0.0087490303, -0.0073979144, -0.0064191586, -0.0059135633, -0.0057084071", \
+                    "-0.0102148862, -0.0100943451, -0.0095892603, -0.0084628744, -0.0071620086, -0.0062635633, -0.0058516231", \
+                    "-0.0082722323, -0.0086692631, -0.0090182243, -0.0088706244, -0.0079703847, -0.0068174914, -0.0061153192", \
+                    "-0.0009870260, -0.0023542712, -0.0044312505, -0.0063470806, -0.0072539328, -0.0069998695, -0.0063411673", \
+                    "0.0190213913, 0.0164283785, 0.0115336792, 0.0049575412, -0.0005319455, -0.0039930858, -0.0052643796");
                 }
             }
         }

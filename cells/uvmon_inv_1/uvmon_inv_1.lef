@@ -14,7 +14,9 @@ MACRO uvmon_inv_1
     ANTENNAGATEAREA 0.241500 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.765 0.345 1.325 ;
+        RECT 0.145 0.765 0.345 1.105 ;
+        RECT 0.175 0.995 0.345 1.325 ;
+        RECT 0.145 1.105 0.345 1.275 ;
     END
   END A
   PIN VGND
@@ -57,14 +59,17 @@ MACRO uvmon_inv_1
     ANTENNADIFFAREA 0.277900 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.300 0.775 0.630 ;
-        RECT 0.605 0.510 0.775 0.850 ;
-        RECT 0.605 0.680 0.775 1.020 ;
-        RECT 0.605 0.850 0.775 1.190 ;
-        RECT 0.605 1.020 0.775 1.360 ;
-        RECT 0.605 1.190 0.775 1.530 ;
-        RECT 0.605 1.360 0.775 1.700 ;
-        RECT 0.605 1.695 0.775 2.025 ;
+        RECT 0.605 0.255 0.775 0.585 ;
+        RECT 0.605 0.415 0.775 0.595 ;
+        RECT 0.605 0.425 0.775 0.765 ;
+        RECT 0.605 0.595 0.775 0.935 ;
+        RECT 0.605 0.765 0.775 1.105 ;
+        RECT 0.605 0.935 0.775 1.275 ;
+        RECT 0.605 1.105 0.775 1.445 ;
+        RECT 0.605 1.275 0.775 1.615 ;
+        RECT 0.605 1.445 0.775 1.785 ;
+        RECT 0.605 1.615 0.775 1.955 ;
+        RECT 0.605 1.850 0.775 2.180 ;
     END
   END Y
   OBS

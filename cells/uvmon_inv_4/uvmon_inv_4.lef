@@ -14,7 +14,9 @@ MACRO uvmon_inv_4
     ANTENNAGATEAREA 0.966000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.765 0.345 1.325 ;
+        RECT 0.145 0.765 0.345 1.105 ;
+        RECT 0.175 0.995 0.345 1.325 ;
+        RECT 0.145 1.105 0.345 1.275 ;
     END
   END A
   PIN VGND
@@ -57,30 +59,36 @@ MACRO uvmon_inv_4
     ANTENNADIFFAREA 0.901600 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.300 0.775 0.630 ;
-        RECT 1.465 0.300 1.695 2.025 ;
-        RECT 0.605 0.510 0.775 0.850 ;
-        RECT 2.325 0.510 2.495 0.850 ;
-        RECT 2.755 0.510 2.925 0.850 ;
-        RECT 0.605 0.680 0.775 1.020 ;
-        RECT 2.325 0.680 2.495 1.020 ;
-        RECT 2.755 0.680 2.925 1.020 ;
-        RECT 0.605 0.850 0.775 1.190 ;
-        RECT 2.325 0.850 2.495 1.190 ;
-        RECT 2.755 0.850 2.925 1.190 ;
-        RECT 0.605 1.020 0.775 1.360 ;
-        RECT 2.325 1.020 2.495 1.360 ;
-        RECT 2.755 1.020 2.925 1.360 ;
-        RECT 2.755 1.105 3.355 1.360 ;
-        RECT 0.605 1.190 0.775 1.530 ;
-        RECT 2.325 1.190 2.495 1.530 ;
-        RECT 3.185 1.190 3.355 1.530 ;
-        RECT 0.605 1.360 0.775 1.700 ;
-        RECT 2.325 1.360 2.495 1.700 ;
-        RECT 3.185 1.360 3.355 1.700 ;
-        RECT 0.605 1.695 0.775 2.025 ;
-        RECT 2.325 1.695 2.495 2.025 ;
-        RECT 3.185 1.695 3.355 2.025 ;
+        RECT 0.605 0.255 0.775 0.585 ;
+        RECT 1.465 0.255 1.695 2.180 ;
+        RECT 0.605 0.415 0.775 0.595 ;
+        RECT 0.605 0.425 0.775 0.765 ;
+        RECT 0.605 0.595 0.775 0.935 ;
+        RECT 0.605 0.765 0.775 1.105 ;
+        RECT 0.605 0.765 0.990 0.935 ;
+        RECT 0.820 0.765 1.205 0.935 ;
+        RECT 1.035 0.765 1.420 0.935 ;
+        RECT 1.250 0.765 1.635 0.935 ;
+        RECT 0.605 0.935 0.775 1.275 ;
+        RECT 0.605 1.105 0.775 1.445 ;
+        RECT 0.605 1.275 0.775 1.615 ;
+        RECT 0.605 1.445 0.775 1.785 ;
+        RECT 1.465 1.445 1.850 1.615 ;
+        RECT 1.680 1.445 2.065 1.615 ;
+        RECT 1.895 1.445 2.280 1.615 ;
+        RECT 2.110 1.445 2.495 1.615 ;
+        RECT 2.325 1.445 2.495 1.785 ;
+        RECT 2.325 1.445 2.710 1.615 ;
+        RECT 2.540 1.445 2.925 1.615 ;
+        RECT 2.755 1.445 3.140 1.615 ;
+        RECT 2.970 1.445 3.355 1.615 ;
+        RECT 3.185 1.445 3.355 1.785 ;
+        RECT 0.605 1.615 0.775 1.955 ;
+        RECT 2.325 1.615 2.495 1.955 ;
+        RECT 3.185 1.615 3.355 1.955 ;
+        RECT 0.605 1.850 0.775 2.180 ;
+        RECT 2.325 1.850 2.495 2.180 ;
+        RECT 3.185 1.850 3.355 2.180 ;
     END
   END Y
   OBS
@@ -95,21 +103,6 @@ MACRO uvmon_inv_4
         RECT 2.755 1.850 2.925 2.720 ;
         RECT 3.615 1.850 3.785 2.720 ;
         RECT 0.000 2.635 4.140 2.805 ;
-      LAYER met1 ;
-        RECT 0.545 0.480 0.835 0.710 ;
-        RECT 1.405 0.480 1.695 0.710 ;
-        RECT 2.265 0.480 2.555 0.710 ;
-        RECT 2.695 0.480 2.985 0.710 ;
-        RECT 0.620 0.525 0.975 0.665 ;
-        RECT 0.835 0.525 1.190 0.665 ;
-        RECT 1.050 0.525 1.405 0.665 ;
-        RECT 1.265 0.525 1.620 0.665 ;
-        RECT 1.480 0.525 1.835 0.665 ;
-        RECT 1.695 0.525 2.050 0.665 ;
-        RECT 1.910 0.525 2.265 0.665 ;
-        RECT 2.125 0.525 2.480 0.665 ;
-        RECT 2.340 0.525 2.695 0.665 ;
-        RECT 2.555 0.525 2.910 0.665 ;
   END
 END uvmon_inv_4
 END LIBRARY

@@ -21,7 +21,7 @@ module uvmon_inv_4 (
 
     specify
         // A to Y at 0.053 ns and 0.038 pF (typical), 0.12 ns and 0.038 pF (maximum)
-        (A => Y) = (0.074:0.074:0.122, 0.080:0.080:0.152);
+        (A => Y) = (0.074:0.074:0.121, 0.080:0.080:0.152);
     endspecify
 endmodule
 

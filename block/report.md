@@ -8,12 +8,12 @@ platform's RC.
 | figure | value |
 |---|---|
 | clock period | 3.00 ns |
-| worst setup slack | 0.218 ns |
-| worst hold slack | 0.343 ns |
-| cell area, fill cells left out | 1265.0 um² |
-| core utilisation | 50.1% |
+| worst setup slack | 0.215 ns |
+| worst hold slack | 0.345 ns |
+| cell area, fill cells left out | 1239.9 um² |
+| core utilisation | 49.2% |
 | timing repair buffers | 11 (107.6 um²) |
-| flow time | 80 s |
+| flow time | 180 s |
 
 ## Cells in the final layout
 
@@ -22,19 +22,17 @@ platform's RC.
 | sky130_fd_sc_hd__a211o_1 | 1 |
 | sky130_fd_sc_hd__a211oi_1 | 3 |
 | sky130_fd_sc_hd__a21o_2 | 1 |
-| sky130_fd_sc_hd__a21oi_1 | 2 |
-| sky130_fd_sc_hd__a21oi_2 | 1 |
+| sky130_fd_sc_hd__a21oi_1 | 3 |
 | sky130_fd_sc_hd__and3_1 | 1 |
 | sky130_fd_sc_hd__buf_4 | 1 |
 | sky130_fd_sc_hd__clkbuf_4 | 3 |
-| sky130_fd_sc_hd__clkbuf_8 | 1 |
 | sky130_fd_sc_hd__clkdlybuf4s50_1 | 10 |
 | sky130_fd_sc_hd__dfxtp_1 | 26 |
 | sky130_fd_sc_hd__fa_1 | 2 |
-| sky130_fd_sc_hd__fill_1 | 61 |
-| sky130_fd_sc_hd__fill_2 | 50 |
-| sky130_fd_sc_hd__fill_4 | 49 |
-| sky130_fd_sc_hd__fill_8 | 81 |
+| sky130_fd_sc_hd__fill_1 | 45 |
+| sky130_fd_sc_hd__fill_2 | 44 |
+| sky130_fd_sc_hd__fill_4 | 43 |
+| sky130_fd_sc_hd__fill_8 | 90 |
 | sky130_fd_sc_hd__ha_1 | 5 |
 | sky130_fd_sc_hd__inv_1 | 9 |
 | sky130_fd_sc_hd__mux2_2 | 8 |
@@ -49,7 +47,6 @@ platform's RC.
 | sky130_fd_sc_hd__or4_1 | 1 |
 | sky130_fd_sc_hd__or4b_1 | 1 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 30 |
-| sky130_fd_sc_hd__xnor2_1 | 3 |
-| sky130_fd_sc_hd__xnor2_2 | 1 |
+| sky130_fd_sc_hd__xnor2_1 | 4 |
 | uvmon_inv_1 | 8 |
 | uvmon_inv_4 | 8 |

@@ -8,7 +8,7 @@ This page is written by `make datasheets` (python3 -m uvmon.datasheet). Its Libe
 
 | Pin | Direction or supply | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) |
 |---|---|--:|--:|
-| A | input | 2.56 | 2.52 |
+| A | input | 2.57 | 2.53 |
 | Y | output |  |  |
 | VPWR | primary_power |  |  |
 | VGND | primary_ground |  |  |
@@ -21,10 +21,10 @@ Timing is given at an input slew of 50 ps and a load of 10 fF, interpolated in t
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|--:|--:|
-| cell_rise (ps) | 75.1 | 95.7 |
-| cell_fall (ps) | 82.0 | 128 |
-| rise_transition (ps) | 75.3 | 101 |
-| fall_transition (ps) | 74.4 | 126 |
+| cell_rise (ps) | 75.2 | 95.9 |
+| cell_fall (ps) | 82.2 | 128 |
+| rise_transition (ps) | 75.5 | 102 |
+| fall_transition (ps) | 74.6 | 126 |
 | max_capacitance of Y (fF) | 180 | 180 |
 | max_transition of Y (ps) | 1295 | 2062 |
 | cell_leakage_power (pW) | 300 | 2357 |
@@ -44,15 +44,15 @@ The kit comparison drives both cells from a 50 ps input slew, and gives delay an
 
 | Figure | uvmon_inv_1 at tt_025C_1v80 | sky130_fd_sc_hd__inv_1 at tt_025C_1v80 | uvmon_inv_1 at ss_100C_1v60 | sky130_fd_sc_hd__inv_1 at ss_100C_1v60 |
 |---|--:|--:|--:|--:|
-| FO4 delay, output rising (ps) | 97.1 | 120 | 144 | 175 |
-| FO4 delay, output falling (ps) | 97.5 | 85.0 | 160 | 134 |
-| FO4 delay, mean (ps) | 97.3 | 103 | 152 | 154 |
-| Delay at 10 fF, output rising (ps) | 75.0 | 114 | 95.7 | 153 |
-| Delay at 10 fF, output falling (ps) | 82.0 | 59.8 | 128 | 83.8 |
-| Slew at 10 fF, output rising (ps) | 75.3 | 120 | 101 | 165 |
-| Slew at 10 fF, output falling (ps) | 74.4 | 48.7 | 126 | 74.9 |
-| Input capacitance (fF) | 2.56 | 2.42 | 2.52 | 2.37 |
-| FO4 energy (fJ) | 38.1 | 37.5 | 29.9 | 29.4 |
+| FO4 delay, output rising (ps) | 97.5 | 120 | 145 | 175 |
+| FO4 delay, output falling (ps) | 97.9 | 85.0 | 161 | 134 |
+| FO4 delay, mean (ps) | 97.7 | 103 | 153 | 154 |
+| Delay at 10 fF, output rising (ps) | 75.2 | 114 | 95.9 | 153 |
+| Delay at 10 fF, output falling (ps) | 82.2 | 59.8 | 128 | 83.8 |
+| Slew at 10 fF, output rising (ps) | 75.5 | 120 | 102 | 165 |
+| Slew at 10 fF, output falling (ps) | 74.6 | 48.7 | 126 | 74.9 |
+| Input capacitance (fF) | 2.57 | 2.42 | 2.53 | 2.37 |
+| FO4 energy (fJ) | 38.3 | 37.5 | 30.0 | 29.4 |
 | Leakage, A low (pW) | 0.0584 | 0.208 | 1.69 | 6.55 |
 | Leakage, A high (pW) | 300 | 2.71 | 2357 | 3.79 |
 
