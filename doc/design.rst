@@ -16,9 +16,9 @@ lower left. We keep the kit's edges for everything that a neighbour can touch:
 - nwell from y = 1.305 um, 0.19 um past the left, right and top edges. nsdm up to
   1.015 um, psdm from 1.355 um, npc from 0.975 to 1.345 um, all across the full width.
 - areaid.standardc and the prBoundary on the outline.
-- Signal pins on li1 (li1.pin, li1.label), each covering a crossing of the 0.46 um
-  horizontal and 0.34 um vertical tracks where there is room, and holding the via pad
-  around every crossing that it covers.
+- Signal pins on li1 (li1.pin, li1.label), each with one access point on a track crossing
+  that in-cell met1 of other nets keeps clear, and holding the via pad around every crossing
+  that it covers.
 
 We use nfet_01v8 and pfet_01v8 at L = 0.15 um, and no device narrower than 0.42 um, the
 smallest width that has a model. The kit's cells use pfet_01v8_hvt, and each of them draws
@@ -34,6 +34,18 @@ KLayout deck, which sign-off does not run, so ``uvmon/clearance.py`` checks it o
 built cell. The pfet diffusion therefore runs
 from 1.485 um (difftap.8 inside the nwell) to at most 2.16 um, so a pfet finger is at most
 0.675 um tall. The nfet diffusion starts 0.235 um above the cell's bottom edge.
+
+Every source or drain contact has one licon, pushed toward its rail: 0.335 to 0.505 um in the
+n row, 1.93 to 2.10 um in the p row, whatever the device width, with its li1 strap li.5 past the
+cut (0.255 to 0.585 um and 1.85 to 2.18 um). A rail contact's strap runs on into the rail li1.
+The channel between the straps, 0.585 to 1.85 um, then holds three li1 wires side by side on the
+rows 0.85, 1.19 and 1.53 um. Before, the cuts were centred and a 0.675 um pfet took two, and only
+the 1.19 row passed every strap column. The inverters' devices take one cut either way. In the
+Razor flop the 0.675 um pfets lose their second cut, which the C-only extraction that signoff
+simulates does not see: the kit's Magic tech gives 585 ohm a pdc cut, and a schematic FO4 run of a
+stage with two 0.675 um pfet fingers gave 61.2 ps rising with 585 ohm at source and drain against
+58.1 ps with 292 ohm (43.99 against 43.13 ps falling), at tt. A node that only joins two devices
+of one stack by their shared diffusion gets no contact.
 
 Unit stage
 ----------
@@ -72,9 +84,12 @@ Generator
    one poly pad for each group of gates (``uvmon/rows.py``).
 #. Round the width up to whole sites, then add the rails, wells, implants, npc, hvtp band and
    markers.
-#. Route every signal net on li1 and met1 (``uvmon/router.py``).
+#. Draw the spines of the nets that the recipe names (``SPINES``), each a met1 trunk over its
+   pads (see Spines below).
+#. Reserve one access point for each signal pin (see LEF below).
+#. Route every other signal net on li1 and met1 (``uvmon/router.py``).
 #. Stretch the input pins over the nearest track row, grow the signal pins over their via
-   pads (see LEF below) and add the pins.
+   pads, check the access points and add the pins.
 #. Write the GDS into ``build/gds`` and the LEF into ``build/lef``. Nothing is written when a
    step fails. The GDS carries a fixed timestamp, so a rebuild gives the same bytes.
 
@@ -105,32 +120,64 @@ Gates and pads
 
 Neighbouring columns of one gate net form a group, joined by a poly bar between the rows.
 Each group, and each half of a split column, gets one pad: a licon with licon.8 of poly at
-its sides and licon.8a at top and bottom, li1 with li.5 ends, and npc grown by 0.1 um round
-the licon. Candidates stand on the group's gates, or one or two half-steps aside with a jog
-as tall as the pad, on the npc band's centre or on a row of the router. Those over a rail
-column are tried first, because a pad beside a signal column closes that column's way
-through the channel. A candidate is kept when it holds poly.2 to other poly, poly.4 from
-field poly to diffusion, licon.14 from its licon to diffusion and 0.235 um to p diffusion
-(Magic's licon.9 + psdm.5a), licon.4 from its npc to the diffusion licons, li.3 to other li1
-and to the rail li1, and half of poly.2 and of li.3 from the cell's edges. The two
-halves of a split column take pads on opposite sides of their gate, as far out as they fit,
-the nfet's pad low and the pfet's high, with jogs of poly.1a at the pads' far edges, so that
-the two poly lines keep poly.2 where they pass each other. The pad's li1 may take its li.5
-ends at the sides instead of top and bottom. When no candidate fits, the gap left of the
-group grows by a half-step, then the gap on its right, and the rows are drawn again. Gaps
-under npc.2 between npc shapes are filled.
+its sides and licon.8a at top and bottom, li1 with li.5 ends at top and bottom (upright) or at
+the sides (flat), and npc grown by 0.1 um round the licon. A pad stands on one of the group's
+gates, or one or two half-steps aside with a jog as tall as the pad. Its height is one of the
+router's rows where its licon keeps licon.14 from the narrowest nfet and licon.9 + psdm.5a
+(0.235 um) from the narrowest pfet: 1.02, 1.19 and 1.36 um. Over a 0.675 um pfet only 1.02 um
+fits, over 0.595 um pfets 1.02 and 1.19 um. A flat pad at 1.19 um lets li1 pass on the 0.85 and
+1.53 rows, an upright one at 1.02 or 1.36 um on one of them, an upright one at 1.19 um on none,
+and the heights are tried in that order. The band's centre (1.16 um), where the npc stays inside
+the band, comes after them, and then the other rows between the diffusion rows.
+
+Each signal strap needs li1 from the strap to the nearest channel row to leave its row, or across
+the whole channel where the other strap of its column carries the same net (an inverter's
+output). A strap that is the only terminal of its net needs none. Candidates that block fewest of
+these ways come first, then those over a rail column (fewest signal straps within 2 li.3), a
+spine's pads nearest its track, and those nearest the group's gates and the cell's left side.
+A candidate is kept when it holds poly.2 to other poly, poly.4 from field poly to diffusion,
+licon.14 and licon.9 + psdm.5a from its licon to diffusion, licon.4 from its npc to the diffusion
+licons, li.3 to other li1 and to the rail li1, half of poly.2 and of li.3 from the cell's edges,
+and half of npc.2 from the cell's sides where its npc leaves the band. A pad that would widen the
+cell is taken only when no other one fits. The two halves of a split column take pads on opposite
+sides of their gate, as far out as they fit, the nfet's pad low and the pfet's high, with jogs of
+poly.1a at the pads' far edges, so that the two poly lines keep poly.2 where they pass each other.
+When no candidate fits, the gap left of the group grows by a half-step, then the gap on its right,
+and the rows are drawn again. Gaps under npc.2 between npc shapes are filled.
+
+Spines
+~~~~~~
+
+A net that gates many groups (the clocks of a flop) is drawn before the negotiation as a spine:
+a met1 trunk of m1.1 on a channel row that is also a block met1 track, from its first pad to its
+last, with a via on each of its pads. The via's mcon stands on the pad's licon, its met1 pad takes
+m1.5 along the trunk and 791_m1.4 across it, and a met1 stub joins it to the trunk where the two
+do not meet, so a spine adds no li1. The recipe names its spines (``SPINES``), or every net with at
+least six pad groups is one. The first spine takes the 0.85 um track, the second 1.53 um, the
+third 1.19 um, so that two trunks leave the pads between them free for their vias. The pad placer
+keeps a spine's via metal m1.2 from the other trunks and from other spines' vias. A spine's pads
+and wires are one terminal of its net, so the negotiation joins the net's drivers to it anywhere.
 
 Routing
 ~~~~~~~
 
 The router works on a grid of half-step columns and rows one li1 width (0.17 um) apart, on
-li1 and on met1. A node of li1 is a 0.17 um square, a node of met1 a 0.14 um square, and a
+li1 and on met1. The rows are in phase with the block's y tracks (0.17 + 0.34 k um), so every
+other row is a block track, and the six met1 rows clear of both rails (0.51 to 2.21 um) lie on
+the block's met1 tracks. A node of li1 is a 0.17 um square, a node of met1 a 0.14 um square, and a
 via is an mcon with its li1 landing and a met1 pad of m1.5 at its ends and 791_m1.4 at its
 sides. Terminals are the li1 straps over the licon columns and the li1 of the pads. A step
 costs its length, three times its length for met1 in y, and a via costs 2 um, so that a net
 stays on li1 where it can and met1 runs along the rows. Every node, step and via
 is judged on the real rectangles against the fixed shapes, with li.3, m1.2 and ct.2, before
-it is taken.
+it is taken. A gap under the spacing to a shape of the same net must face it along an edge, so that
+a bridge can close it, or be filled already by the net's shapes and those bridges. Where two
+corners meet on a line, the net must fill one side of it. The fixed shapes are indexed once per
+route, and the legal steps out of each node are kept for the rest of the route, keyed by the
+net's own wires nearby. On the Razor placement, pinned to one core at a load of about 2 on
+this machine, the 40 passes took 17.9 s (0.45 s a pass) and the failed build at one width
+18.7 s. The router before this change took 105.8 s for the same 40 passes (2.5 s a pass, median)
+on the placement and grid of that time.
 
 Nets are routed one at a time, each by a shortest-path search from its tree to its next
 terminal. Where the wires of two nets come closer than their spacing, both pay for the nodes
@@ -141,13 +188,14 @@ drawn. A gap under the spacing within one net is bridged at the end, and the fin
 is checked once more for spacing between nets, one piece per net and the li.6 and m1.6
 areas. The cell grows by a site at a time, four times at most, before it gives up.
 
-In both inverters the input pad stands over the first rail column. uvmon_inv_1 is wired on
-li1 alone. uvmon_inv_4 joins the output contacts of each row on met1 over the row, which its
-LEF gives as met1 obstruction, and runs li1 up through the channel between the rows. The Razor
-flop does not route yet (see doc/razor.rst).
+In both inverters the input pad stands over the first rail column, at the band's centre.
+uvmon_inv_1 is wired on li1 alone. uvmon_inv_4 joins the output contacts of each row on met1
+over the row, and runs li1 up through the channel between the rows. The Razor flop does not
+route yet (see doc/razor.rst).
 
 Every value in the rule table is traced by ``python3 -m uvmon.trace`` to the kit: the
-KLayout decks, Magic's tech file, the model files, the unithd site and the kit's inv_1.
+KLayout decks, Magic's tech file, the model files, the unithd site, the platform's tracks, the
+tech LEF's M1M2_PR and the kit's inv_1.
 
 LEF
 ---
@@ -185,50 +233,60 @@ licon.11 + licon.3 + licon.5a for the nfet's drain at the end of its row, and li
 licon.3 + licon.11, counted once, for the drain that the two pfets share. Both cells also
 agree with the w, l, ad and as of Magic's extraction within 1e-5 um^2.
 
-OpenROAD's router reaches an li1 pin through a via to met1, first at the crossings of the li1
-tracks, and the via's li1 pad is the mcon itself (ct.1_a square), since li1 need not enclose
-an mcon. The generator grows each
-signal pin until it holds the pad around every crossing that it covers. Each step widens one
-of the pin's largest rectangles over one missing pad, taking the smallest growth that keeps
-li.3 from other nets, leaves no gap under li.3 within the net and stays li.3 / 2 inside the
-cell's sides. A crossing where no growth fits keeps its pad over the edge of the pin. In both
-inverters this moves the left and lower edges of A out by 0.01 and 0.035 um. In uvmon_inv_4
-it also widens the second Y column to 0.23 um and lowers the channel wire of Y by 0.035 um.
+OpenROAD's router reaches an li1 pin through a via to met1 (L1M1_PR), whose li1 pad is the mcon
+itself (ct.1_a square), since li1 need not enclose an mcon. Before the negotiation, every signal
+pin gets one access point: a crossing of the block's li1 x tracks and met1 y tracks whose via pad
+the pin holds or reaches with the least li1, keeping li.3 to other nets and off the ways that other
+straps need. Its keep-out is the via's met1 pad (0.29 x 0.23 um) and the met1 track from it to the
+next met1 x track (0.34 um on), where the block router can drop an M1M2_PR, whose met1 pad is
+0.32 um long, on whichever side is clear. Other nets' met1 keeps m1.2 from the keep-out, so about
+0.925 x 0.51 um of the track is free. OpenROAD found no access point on a pin with met1 on the same
+track at the edges of a 0.57 x 0.51 um keep-out, and one with the track free to 0.64 um on one side.
+A pin's own met1 is written under its PIN, never as obstruction, so it cannot block the point.
+After routing the build checks that the pin still holds the via pad and that no other net's met1
+comes within m1.2 of the keep-out, and stops with an error naming the pin otherwise.
+
+The generator then grows each signal pin until it holds the pad around every crossing that it
+covers. Each step widens one of the pin's largest rectangles over one missing pad, taking the
+smallest growth that keeps li.3 from other nets, leaves no gap under li.3 within the net and
+stays li.3 / 2 inside the cell's sides. A crossing where no growth fits keeps its pad over the
+edge of the pin. A recipe's ``CLOCKS`` are written as ``USE CLOCK``, as the kit writes its flops'
+CLK.
 
 ``scripts/pin_access.py`` measures the result in OpenROAD. It reads the platform's tech LEF,
 the kit's cell LEF and ours, places each cell alone in one row of unithd sites in R0, makes
 the platform's tracks, sets met1 to met5 as routing layers and runs ``pin_access``. It then
-counts the access points stored on each signal pin, the points on a track crossing, and the
-points at which the li1 pad of the via L1M1_PR lies inside the pin. A missing or unreadable
-LEF, an unknown cell or a pin without a point stops it with an error. The table was printed
-by ``make access JOBS=2``, which runs::
+counts the access points stored on each signal and clock pin, the points on a track crossing,
+and the points at which the li1 pad of the via L1M1_PR lies inside the pin. A missing or
+unreadable LEF, an unknown cell or a pin without a point stops it with an error. The table was
+printed by ``make access JOBS=2`` on the layouts of this change, which runs::
 
     openroad -python -exit -threads 2 scripts/pin_access.py \
         --lef build/lef/uvmon_inv_1.lef --lef build/lef/uvmon_inv_4.lef \
-        sky130_fd_sc_hd__inv_1 uvmon_inv_1 uvmon_inv_4
+        sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 uvmon_inv_1 uvmon_inv_4
 
 with OpenROAD 26Q2.
 
-======================  ===  ======  ===========  ==========
-Cell                    Pin  Points  On crossing  Pad inside
-======================  ===  ======  ===========  ==========
-sky130_fd_sc_hd__inv_1  A    16      0            16
-sky130_fd_sc_hd__inv_1  Y    6       0            6
-uvmon_inv_1             A    7       2            7
-uvmon_inv_1             Y    5       5            5
-uvmon_inv_4             A    7       2            7
-uvmon_inv_4             Y    7       7            7
-======================  ===  ======  ===========  ==========
+========================  ===  ======  ===========  ==========
+Cell                      Pin  Points  On crossing  Pad inside
+========================  ===  ======  ===========  ==========
+sky130_fd_sc_hd__inv_1    A    16      0            16
+sky130_fd_sc_hd__inv_1    Y    6       0            6
+sky130_fd_sc_hd__dfxtp_1  CLK  7       2            7
+sky130_fd_sc_hd__dfxtp_1  D    5       0            5
+sky130_fd_sc_hd__dfxtp_1  Q    3       3            3
+uvmon_inv_1               A    7       2            7
+uvmon_inv_1               Y    5       5            5
+uvmon_inv_4               A    7       2            7
+uvmon_inv_4               Y    14      14           14
+========================  ===  ======  ===========  ==========
 
 The count alone says little about a pin. The kit's inv_1 covers no crossing, and all of its
 points lie off the tracks. Our Y pins get exactly the crossings that they cover. An input pin
 is stretched by the shorter way over the nearest track row beyond its pad, where li.3 allows,
-because OpenROAD otherwise takes points between the tracks whose pad hangs over the pad li1
-(3 of 15 points on A without the stretch). The A pins then cover two crossings, and OpenROAD
-adds five points off the tracks, all with the pad inside. With the LEF of commit bf10e45,
-drawn by the earlier channel router, the same script found the same 7 points on A, and 5 and
-14 on Y of uvmon_inv_1 and uvmon_inv_4. uvmon_inv_4 has fewer Y points now because its output
-runs on met1 over the n row.
+because OpenROAD otherwise takes points between the tracks whose pad hangs over the pad li1.
+uvmon_inv_4's Y has 14 points again (7 in the previous layout), because its met1 over the n row
+is now part of the pin. The Razor flop has no layout yet, so it is not in the table.
 
 Characterisation
 ----------------

@@ -354,3 +354,88 @@ pads of different nets over 0.675 um pfets after one growth, pad npc merging wit
 and its fills, licon.4, the nsdm and psdm edges, the hvtp band and hvtp.4, vias of two nets
 on neighbouring rows, via pads beside the rails, and the values of licon.14, licon.9 + psdm.5a,
 li.5 and m1.5 against both decks.
+
+Review of the channel template, spines and pin access
+-----------------------------------------------------
+
+The change to the row template (router rows on the block's tracks, one licon per contact toward
+the rail, pads at three heights), the clock spines and the reserved pin access points was given
+with the requirements of the generator to a reviewer that had no part in it, before it was built.
+The reviewer built a prototype of the design in a copy of the generator, ran the Razor placement
+through it, counted demand and tracks at every column, ran the kit's KLayout deck and Magic's
+full rules on the unrouted flop with its pads and spines, and probed OpenROAD's pin access on
+small LEFs. It ran no timing simulation and no signoff check. It reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 27 9 20 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A spine's via above a pad seals the drain strap under it.
+     - clkn on track 0.85 with its pad at 1.02 um over MN7's m contact (x = 8.86 um): the via's
+       li1 (0.765 to 0.935 um) stops the strap at 0.595 um, its met1 (0.735 um) leaves 0.11 um
+       to a via on 0.51 (m1.2 is 0.14 um), and the neighbouring straps leave no side way. m cannot
+       be routed even alone.
+     - blocks the build
+     - The via stands on the pad's licon, and a met1 stub joins it to the trunk, so a spine adds no
+       li1 below or above its pad. Pads are ranked by the ways out of the rows that they block
+       (from a strap to the nearest channel row, or across the channel where both straps of a
+       column carry one net), then by the signal straps within 2 li.3 of them.
+     - ``tests/test_spines.py`` (a spine with six pads over three crossing nets). In the Razor
+       build no net is walled in any more: every net finds a route in every pass, and the build
+       fails on conflicts only (S2).
+   * - S2
+     - The negotiation does not settle on the Razor placement.
+     - With the spines in the channel, 13 nets still conflict after 40 passes, at x = 5.2 to 8.6
+       and 20.9 to 22.8 um; x = 21.115 um needs five crossings and has exactly five tracks.
+     - routing fails
+     - Not fixed. The Razor flop is still not routed; doc/razor.rst gives the runs.
+     - ``tests/test_razor_layout.py`` (strict expected failure)
+   * - S3
+     - uvmon_inv_1 grows to four sites.
+     - Every one of the three pad heights puts npc outside the band, which must keep npc.2 / 2
+       from the cell's side, so the pad over the first rail column is refused and the flat pad at
+       x = 1.12 um reaches 1.44 um, past the third site.
+     - breaks the width
+     - The band centre stays a candidate, after the three heights. A pad that would widen the
+       cell is taken only when no other one fits.
+     - ``tests/test_generator.py::test_inverters_fill_the_row_template``
+   * - S4
+     - A keep-out of the via pad and m1.2 does not give OpenROAD an access point.
+     - An li1 pin at (1.15, 0.51) um with met1 on the same track at the edges of a 0.57 x 0.51 um
+       keep-out gets no access point; with the track free to x + 0.64 um on one side it gets
+       one. Counting m1.2 around a keep-out that already holds it blocked three tracks.
+     - pin access
+     - The keep-out is the via's met1 pad and the met1 track from it to the next met1 x track,
+       where the block router's M1M2_PR pad (0.32 um, traced to the tech LEF) stands, on the
+       side that is free. Other nets keep m1.2 from it once. The pin's own met1 is written in its
+       PIN, so it never blocks the point.
+     - ``check_access`` in every build; ``tests/test_spines.py`` (keep-out and check cases);
+       ``make access`` (table in the design notes).
+   * - S5
+     - The default spine count selects neither clock.
+     - clkn has five pad groups and clkp four, against SPINE_PADS = 6.
+     - minor
+     - The Razor recipe names its spines; the count stays for recipes that name none.
+     - ``tests/test_spines.py`` (six groups make a spine, seven required do not)
+   * - S6
+     - The design text said that two li1 rows pass the old two-cut straps.
+     - The old centred n strap ends at 0.63 um, 0.135 um from a wire on the 0.85 row, so only
+       the 1.19 row passed.
+     - minor
+     - Corrected in the design notes.
+     - the design notes
+
+Cases worked through with no fault: the capacity count (it reproduces the nine short columns of
+the old grid and finds none short on the new one), the six met1 rows on the block's tracks, the
+cut and strap positions, the rows that pass each pad form, the pad heights against licon.14 and
+licon.9 + psdm.5a, the spine geometry (a via 0.155 um from the other trunk, the mcon exactly on the
+pad licon, li.6 and m1.6), KLayout and Magic on the unrouted flop (Magic only nwell.4, LU.2 and
+LU.3, which every tapless cell breaks), the inverters' cuts, DRC and access points, and
+``tests/test_rows.py`` on the prototype.

@@ -44,7 +44,8 @@ sign-off compares with every rebuild. `make sizing` reruns the inverter sizing s
 sky130_fd_sc_hd__dfxtp_1 at both corners, writes `build/flop_timing/flop_timing.json` and rewrites
 `doc/razor_timing.rst`. It is not part of `make check`, but `make test` extracts dfxtp_1 for the
 tests that simulate it. `make access` counts the access points that OpenROAD's pin access finds
-on each signal pin of our cells and of the kit's inv_1 (design notes, section LEF).
+on each signal and clock pin of our cells and of the kit's inv_1 and dfxtp_1 (design notes,
+section LEF).
 
 ## Sign-off
 
