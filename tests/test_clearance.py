@@ -20,7 +20,7 @@ def built(tmp_path, name, table=None):
     return tmp_path / "gds" / f"{name}.gds"
 
 
-@pytest.mark.parametrize("name", ["uvmon_inv_1", "uvmon_inv_4"])
+@pytest.mark.parametrize("name", ["uvmon_inv_1", "uvmon_inv_4", "uvmon_razordff_1"])
 def test_cells_keep_pfets_clear_of_hvtp(tmp_path, rules, name):
     assert hvtp_faults(rules, built(tmp_path, name)) == []
 

@@ -13,7 +13,7 @@ from uvmon.tech import Rules
 
 ROOT = Path(__file__).resolve().parent.parent
 RAZOR = ROOT / "cells" / "uvmon_razordff_1" / "uvmon_razordff_1.cdl"
-RAZOR_ORDER = ROOT / "tests" / "cases" / "generator" / "razor" / "uvmon_razordff_1.py"
+RAZOR_ORDER = ROOT / "cells" / "uvmon_razordff_1" / "uvmon_razordff_1.py"
 
 
 @pytest.fixture(scope="module")

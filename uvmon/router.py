@@ -791,9 +791,9 @@ def keepout(rules, x, y, side, net):
 
 def reserve_access(rules, drawing, net, tracks_x, tracks_y, width, ways=()):
     """An access point of a pin: a track crossing whose keep-out keeps m1.2 from the met1 of other nets drawn
-    so far, and whose via pad the pin's li1 holds or reaches with li.3 to other nets. Crossings that the pin
-    holds already come first, then those that need the least li1, which also keeps li.3 from the ways
-    (li1 rectangles that other nets will need). Draws that li1 and returns (x, y, keep-out);
+    so far, and whose via pad the pin's li1 holds or reaches with li.3 to other nets. Crossings whose li1
+    blocks fewest ways (li1 rectangles that other nets will need) come first, then those that the pin
+    holds already, then those that need the least li1. Draws that li1 and returns (x, y, keep-out);
     RoutingError when no crossing within ACCESS_REACH track pitches serves."""
     space, metal_space = rules.nm("li.3"), rules.nm("m1.2")
     half = rules.nm("li.1") // 2
@@ -804,7 +804,10 @@ def reserve_access(rules, drawing, net, tracks_x, tracks_y, width, ways=()):
     reach = ACCESS_REACH * max(tracks_x[1] - tracks_x[0] if len(tracks_x) > 1 else 0,
                                tracks_y[1] - tracks_y[0] if len(tracks_y) > 1 else 0)
     metal = [rect for rect in drawing.on("met1.drawing") if rect.net != net]
-    others = [rect for rect in list(drawing.on("li1.drawing")) + list(ways) if rect.net != net]
+    others = [rect for rect in drawing.on("li1.drawing") if rect.net != net]
+    # A way that the pin's own li1 already blocks, such as a pad placed in it for want of another
+    # place, cannot be blocked any further by li1 that reaches out from the pin.
+    open_ways = [way for way in ways if way.net != net and all(spaced(piece, way, space) for piece in pieces)]
     choices = []
     for x in tracks_x:
         for y in tracks_y:
@@ -820,12 +823,13 @@ def reserve_access(rules, drawing, net, tracks_x, tracks_y, width, ways=()):
                     if any(rect.x0 < margin or rect.x1 > width - margin for rect in patch):
                         continue
                     if all(spaced(rect, other, space) for rect in patch for other in others):
+                        blocked = sum(1 for way in open_ways if any(not spaced(rect, way, space) for rect in patch))
                         area = sum(rect.width * rect.height for rect in patch)
                         distance = abs(x - (piece.x0 + piece.x1) // 2) + abs(y - (piece.y0 + piece.y1) // 2)
-                        choices.append((area, distance, x, y, clear[0], patch))
+                        choices.append((blocked, area, distance, x, y, clear[0], patch))
     if not choices:
         raise RoutingError(f"pin {net} has no access point free of met1 within {reach / 1000} um")
-    *_, x, y, side, patch = min(choices, key=lambda choice: choice[:5])
+    *_, x, y, side, patch = min(choices, key=lambda choice: choice[:6])
     for rect in patch:
         drawing.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, net)
     return x, y, keepout(rules, x, y, side, net)

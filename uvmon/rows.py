@@ -396,15 +396,14 @@ def place_pads(rules, drawing, rows, spines=None):
     metal_space, half_wire = rules.nm("m1.2"), rules.nm("m1.1") // 2
     trunks = [Rect("met1.drawing", 0, track - half_wire, edge, track + half_wire, net) for net, track in spines.items()]
     ways = corridors(rules, rows)
-    signal_straps = [strap for strap in rows.straps if strap.net not in RAILS]
     placed_poly = []
     pads = []
     for group in groups(rows.columns):
         own = [rows.gate_polys[member] for member in group.members]
         others = [rect for key, rect in rows.gate_polys.items() if key not in group.members] + placed_poly
         gate_xs = [rows.x(rows.plan.steps[index]) for index, _ in group.members]
-        # Pads that leave every signal strap its way into the channel are tried first, then those over
-        # a rail column, a spine's pads nearest its track, and those nearest the group's gates.
+        # Pads that leave every signal strap its way into the channel are tried first, a spine's pads
+        # nearest its track, then by form, and those nearest the group's gates.
         split = _split_half(group, rows)
         candidates = []
         track = spines.get(group.net)
@@ -414,8 +413,7 @@ def place_pads(rules, drawing, rows, spines=None):
                     x = rows.x(rows.plan.steps[index] + offset)
                     li1 = pad_li1(rules, x, y, flat, group.net)
                     crossed = sum(1 for way in ways if way.net != group.net and not spaced(li1, way, li_space))
-                    near = sum(1 for strap in signal_straps if abs((strap.x0 + strap.x1) // 2 - x) < 2 * li_space)
-                    blocked = (crossed, near, abs(y - track) if track is not None else 0)
+                    blocked = (crossed, abs(y - track) if track is not None else 0)
                     # The halves of a split column take pads on opposite sides of their gate, as far
                     # out as they fit, the nfet's low and the pfet's high, so that their poly keeps
                     # poly.2 apart; that comes before the ways of the straps.
@@ -425,10 +423,10 @@ def place_pads(rules, drawing, rows, spines=None):
                         low_half = group.members[0][1] == "n"
                         wrong_side = offset >= 0 if low_half else offset <= 0
                         blocked, order, reach = (y if low_half else -y, blocked, flat), 0, -abs(offset)
-                    candidates.append((wrong_side, blocked, reach, x, order, y, flat))
+                    candidates.append((wrong_side, blocked, order, reach, x, y, flat))
         # A pad that would widen the cell is taken only when no other one fits.
         found = wider = None
-        for *_, x, _, y, flat in sorted(candidates):
+        for *_, x, y, flat in sorted(candidates):
             candidate = _pad_shapes(rules, group, rows, own, gate_xs, x, y, flat)
             if candidate is None:
                 continue
