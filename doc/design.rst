@@ -67,6 +67,7 @@ uvmon_inv_1    Y = !A    3       one unit stage
 uvmon_inv_4    Y = !A    9       four unit stages, nfets under the first four gates
 =============  ========  ======  =================================================
 
+The Razor flop uvmon_razordff_1 (62 sites) is described in its own note, doc/razor.rst.
 The kit's inv_1 and inv_4 are 3 and 5 sites wide. uvmon_inv_4 is wider because its eight
 pfet fingers set its length, and the right half of its n row is empty.
 
@@ -133,8 +134,12 @@ the band, comes after them, and then the other rows between the diffusion rows.
 Each signal strap needs li1 from the strap to the nearest channel row to leave its row, or across
 the whole channel where the other strap of its column carries the same net (an inverter's
 output). A strap that is the only terminal of its net needs none. Candidates that block fewest of
-these ways come first, then those over a rail column (fewest signal straps within 2 li.3), a
-spine's pads nearest its track, and those nearest the group's gates and the cell's left side.
+these ways come first, and a spine's pads nearest its track. Two orders of the rest are made:
+one takes the pads over a rail column (fewest signal straps within 2 li.3) and nearest the group's
+gates and the cell's left side first, the other the pad forms in the order above first. The build
+routes the first placement and falls back on the second when the first does not route, before
+it grows the cell. Both inverters and the generator's spine case route with the first, and the
+Razor flop only with the second.
 A candidate is kept when it holds poly.2 to other poly, poly.4 from field poly to diffusion,
 licon.14 and licon.9 + psdm.5a from its licon to diffusion, licon.4 from its npc to the diffusion
 licons, li.3 to other li1 and to the rail li1, half of poly.2 and of li.3 from the cell's edges,
@@ -174,10 +179,11 @@ it is taken. A gap under the spacing to a shape of the same net must face it alo
 a bridge can close it, or be filled already by the net's shapes and those bridges. Where two
 corners meet on a line, the net must fill one side of it. The fixed shapes are indexed once per
 route, and the legal steps out of each node are kept for the rest of the route, keyed by the
-net's own wires nearby. On the Razor placement, pinned to one core at a load of about 2 on
-this machine, the 40 passes took 17.9 s (0.45 s a pass) and the failed build at one width
-18.7 s. The router before this change took 105.8 s for the same 40 passes (2.5 s a pass, median)
-on the placement and grid of that time.
+net's own wires nearby. The Razor flop builds in 12.2 s, pinned to one core at a load of 6 to
+9 on this machine, and its negotiation settles after 6 passes in 8.7 s. On the Razor placement
+of the previous recipe, which does not route, the 40 passes took 17.9 s (0.45 s a pass) at a
+load of about 2. The router before this change took 105.8 s for 40 passes on that placement
+(2.5 s a pass, median) with the grid of that time.
 
 Nets are routed one at a time, each by a shortest-path search from its tree to its next
 terminal. Where the wires of two nets come closer than their spacing, both pay for the nodes
@@ -188,10 +194,9 @@ drawn. A gap under the spacing within one net is bridged at the end, and the fin
 is checked once more for spacing between nets, one piece per net and the li.6 and m1.6
 areas. The cell grows by a site at a time, four times at most, before it gives up.
 
-In both inverters the input pad stands over the first rail column, at the band's centre.
-uvmon_inv_1 is wired on li1 alone. uvmon_inv_4 joins the output contacts of each row on met1
-over the row, and runs li1 up through the channel between the rows. The Razor flop does not
-route yet (see doc/razor.rst).
+In both inverters the input pad stands over the first rail column, at the band's centre,
+because each of the three heights would push its npc within npc.2 / 2 of the cell's side. Both
+inverters are wired on li1 alone. The Razor flop's layout is described in doc/razor.rst.
 
 Every value in the rule table is traced by ``python3 -m uvmon.trace`` to the kit: the
 KLayout decks, Magic's tech file, the model files, the unithd site, the platform's tracks, the
@@ -263,7 +268,8 @@ printed by ``make access JOBS=2`` on the layouts of this change, which runs::
 
     openroad -python -exit -threads 2 scripts/pin_access.py \
         --lef build/lef/uvmon_inv_1.lef --lef build/lef/uvmon_inv_4.lef \
-        sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 uvmon_inv_1 uvmon_inv_4
+        --lef build/lef/uvmon_razordff_1.lef sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 \
+        uvmon_inv_1 uvmon_inv_4 uvmon_razordff_1
 
 with OpenROAD 26Q2.
 
@@ -279,14 +285,18 @@ uvmon_inv_1               A    7       2            7
 uvmon_inv_1               Y    5       5            5
 uvmon_inv_4               A    7       2            7
 uvmon_inv_4               Y    14      14           14
+uvmon_razordff_1          CLK  7       2            7
+uvmon_razordff_1          D    3       1            2
+uvmon_razordff_1          ERR  5       5            5
+uvmon_razordff_1          Q    11      11           11
 ========================  ===  ======  ===========  ==========
 
 The count alone says little about a pin. The kit's inv_1 covers no crossing, and all of its
 points lie off the tracks. Our Y pins get exactly the crossings that they cover. An input pin
 is stretched by the shorter way over the nearest track row beyond its pad, where li.3 allows,
 because OpenROAD otherwise takes points between the tracks whose pad hangs over the pad li1.
-uvmon_inv_4's Y has 14 points again (7 in the previous layout), because its met1 over the n row
-is now part of the pin. The Razor flop has no layout yet, so it is not in the table.
+uvmon_inv_4's Y has 14 points again (7 in the previous layout, whose Y ran on met1 over the n
+row). The Razor flop's D has 3 points, one of whose pads hangs over the pin.
 
 Characterisation
 ----------------

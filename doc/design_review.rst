@@ -395,8 +395,11 @@ small LEFs. It ran no timing simulation and no signoff check. It reported the fa
      - With the spines in the channel, 13 nets still conflict after 40 passes, at x = 5.2 to 8.6
        and 20.9 to 22.8 um; x = 21.115 um needs five crossings and has exactly five tracks.
      - routing fails
-     - Not fixed. The Razor flop is still not routed; doc/razor.rst gives the runs.
-     - ``tests/test_razor_layout.py`` (strict expected failure)
+     - A new order for the flop: Q driver, clock inverters, slave, master, D inverter, shadow,
+       comparison, error latch, with each keeper's series node inside one diffusion run. It
+       routes at 62 sites, two more than the first placement (doc/razor.rst, section Layout).
+     - ``tests/test_razor_layout.py`` (the flop builds; the 60-site bound is a strict expected
+       failure); signoff's drawn checks on the flop
    * - S3
      - uvmon_inv_1 grows to four sites.
      - Every one of the three pad heights puts npc outside the band, which must keep npc.2 / 2

@@ -10,9 +10,9 @@ rising edge but before the shadow closes leaves Q at its old value and the shado
 one, and ERR rises. The price is a hold constraint against the falling edge: D must not
 change for the next cycle until the shadow latch has closed.
 
-This note covers the schematic. The layout follows with the generator's placer and channel
-router for multi-net cells, so every device is at least 0.42 um wide and no pfet finger is
-wider than 0.675 um, the tallest finger that the row template holds.
+The layout is generated from the schematic and the recipe ``uvmon_razordff_1.py`` like every
+other cell, so every device is at least 0.42 um wide and no pfet finger is wider than 0.675 um,
+the tallest finger that the row template holds.
 
 Ports
 -----
@@ -159,26 +159,45 @@ The script stops with a message, and prints no figure, in these cases:
 - a row's arrival is absent at either edge, or the sweep steps more than 20 ps;
 - D crossed VDD/2 more than 1 ps from the arrival asked for.
 
-Results on the schematic
-------------------------
+Window results
+--------------
 
-``signoff run signoff/uvmon.toml`` holds each razor row on the schematic until the layout
-exists, in the items razor_false_alarms/schematic and so on. In the run on the schematic of
-commit c5e0590 (the sizing below) every row was 0 at both corners, on both data edges:
+In the run of ``signoff run signoff/uvmon.toml --only spec`` on the extracted netlist of commit
+c8290f5 every row was 0 at both corners, on both data edges, and so it was on the schematic in
+the run of commit c5e0590 (the sizing below):
 
-====================  ============  ============
-Figure                tt_025C_1v80  ss_100C_1v60
-====================  ============  ============
-false_alarms          0             0
-missed                0             0
-silent_errors         0             0
-narrow_false_alarms   0             0
-====================  ============  ============
+====================  ==========  ==========  ==========  ==========
+Figure                Schematic,  Schematic,  Extracted,  Extracted,
+                      tt          ss          tt          ss
+====================  ==========  ==========  ==========  ==========
+false_alarms          0           0           0           0
+missed                0           0           0           0
+silent_errors         0           0           0           0
+narrow_false_alarms   0           0           0           0
+====================  ==========  ==========  ==========  ==========
 
-In that run Q took D up to an arrival of -40 ps, and ERR was raised from -20 ps on, at both
-corners and both edges. Over the arrivals up to -300 ps, with either clock, the largest v(ERR)
-was 0.61 mV at tt and 0.54 mV at ss. The two corners ran in parallel on two cores, 326
-transients each, in 359 s at tt and 330 s at ss.
+The last arrival that Q takes and the first one that raises ERR moved by a step or two on the
+extracted netlist, and no arrival is left between them:
+
+==============  ==========  ============  ============  ============
+Netlist, edge   Corner      Q takes D up  ERR raised    Largest early
+of D                        to (ps)       from (ps)     v(ERR) (mV)
+==============  ==========  ============  ============  ============
+schematic       tt and ss   -40           -20           0.61, 0.54
+extracted, D    tt          -60           -40           0.42
+rising
+extracted, D    tt          -40           -20           0.42
+falling
+extracted, D    ss          -80           -60           0.32
+rising
+extracted, D    ss          -40           -20           0.32
+falling
+==============  ==========  ============  ============  ============
+
+The largest early v(ERR) is over every arrival up to -300 ps, with either clock. The spec check
+took 242 s for both corners on eight cores, while a CI run on two other cores was going. One
+window transient of the extracted flop at tt took about 2.2 s on one thread (four in 8.7 s, with
+the model load), against 1.1 s on the schematic.
 
 Between the flop's setup point and the start of the window there is a narrow band where the
 flop still takes the new value but late. In a probe at tt (not kept) with arrivals 31 to 24 ps
@@ -187,10 +206,13 @@ the shadow agreed. Q is right there, so no row counts it, but a block must still
 flop's own setup point.
 
 The planted fault ``tests/faults/shadow_same_clock.patch`` makes the shadow latch transparent
-while CLK is low. signoff's faults check applies it to a copy and requires
-razor_false_alarms/schematic to fail: the same run counted 72 false alarms at tt and 67 at ss.
-At -500 ps the faulty flop gives Q right and v(ERR) low at both sample instants, so only the
-largest v(ERR) over the cycle finds it, which is why that row uses it.
+while CLK is low. signoff's faults check applies it to a copy, rebuilds the layouts with
+``make layout`` and requires razor_false_alarms to fail on the extracted netlist. The patch
+changes the schematic only: the recipe names devices, and every gate net is taken from the
+schematic, so the patched layout carries the fault. In the faults run on commit c8290f5 it
+counted 58 false alarms at tt and 34 at ss (72 and 67 on the schematic). At -500 ps the faulty
+flop gives Q right and v(ERR) low at both sample instants, so only the largest v(ERR) over the
+cycle finds it, which is why that row uses it.
 
 Hand trace
 ----------
@@ -242,61 +264,80 @@ Timing
 
 The Razor flop timing note (``doc/razor_timing.rst``, written by ``make razor-timing``) times
 the schematic beside the kit's sky130_fd_sc_hd__dfxtp_1, extracted from its layout, on one
-bench with 50 ps CLK and D ramps and 10 fF loads. The worse data edge of each figure, in ps:
+bench with 50 ps CLK and D ramps and 10 fF loads. The same bench was run once on our extracted
+netlist, ``python -m uvmon.flop_timing --netlist build/extracted/uvmon_razordff_1.spice`` on the
+layout of commit c8290f5 (44 ngspice runs, 375 s on two workers), which writes its note into
+``build/flop_timing``. The worse data edge of each figure, in ps:
 
-=============================  ========  ============  ========  ============
-Figure                         Ours, tt  dfxtp_1, tt   Ours, ss  dfxtp_1, ss
-=============================  ========  ============  ========  ============
-CLK-to-Q, ample setup          192.5     360.7         291.3     576.1
-Setup                          32.0      115.0         50.6      212.7
-Setup plus CLK-to-Q            242.4     491.8         364.4     834.7
-Hold against the rising edge   -14.7     -36.1         -14.7     -75.2
-Hold against the falling edge  18.6                    12.7
-Shadow setup against F         41.4                    63.9
-CLK fall to ERR rising         282.8                   411.4
-=============================  ========  ============  ========  ============
+==============================  =========  =========  =======  =========  =========  =======
+Figure                          Ours,      Ours,      dfxtp_1  Ours,      Ours,      dfxtp_1
+                                schematic  extracted  tt       schematic  extracted  ss
+                                tt         tt                  ss         ss
+==============================  =========  =========  =======  =========  =========  =======
+CLK-to-Q, ample setup           192.5      336.8      360.7    291.3      524.3      576.1
+Setup                           32.0       53.5       115.0    50.6       96.5       212.7
+Setup plus CLK-to-Q             242.4      411.1      491.8    364.4      636.8      834.7
+Hold against the rising edge    -14.7      -11.7      -36.1    -14.7      -7.8       -75.2
+Hold against the falling edge   18.6       35.2                12.7       24.4
+Shadow setup against F          41.4       90.2                63.9       157.6
+CLK fall to ERR rising          282.8      455.9               411.4      690.3
+==============================  =========  =========  =======  =========  =========  =======
 
-Setup plus CLK-to-Q is 0.493 of dfxtp_1's at tt and 0.437 at ss, against a target of at
-most 0.9 at tt. Most of the gain comes from the standard-threshold pfets and the doubled
-clock and slave path. The hold against the falling edge is positive for rising D: D must
-not rise for the next cycle until 18.6 ps after the falling edge at tt, which the block's
-hold padding must provide. The detection window is the high phase less the shadow setup,
-1.96 ns of the 2 ns high phase at tt.
+dfxtp_1 is extracted in every column. Extracted beside extracted, our setup plus CLK-to-Q is
+0.836 of dfxtp_1's at tt and 0.763 at ss, within the target of 0.9 at tt. Schematic beside the
+extracted kit flop (0.493 at tt) is no like-for-like ratio. Extraction makes our flop 1.70 times
+slower in setup plus CLK-to-Q at tt. The extracted netlist carries 42.9 fF of wiring, most of it
+on sb (7.5 fF), clkn (7.5 fF) and clkp (6.8 fF). sb drives the Q driver and runs the length of
+the master latch, D inverter and shadow latch to the comparison, so its wire lies on the
+CLK-to-Q path. An order in which the long net is hb, which only ERR waits for, would be faster,
+but none of the six such orders tried routed.
 
-Width
------
+The hold against the falling edge is positive for rising D: D must not rise for the next cycle
+until 35.2 ps after the falling edge at tt on the extracted netlist, which the block's hold
+padding must provide. The detection window is the high phase less the shadow setup, 1.91 ns of
+the 2 ns high phase at tt on the extracted netlist.
 
-The flop has no layout yet. Its placement stands in ``tests/cases/generator/razor`` rather
-than in the cell's folder, because a recipe there is built by ``make layout`` and the router
-does not finish it.
+Layout
+------
 
-- The order keeps each latch together: inverter, keeper input, then the clocked pair whose
-  nfet and pfet share one clock net (the transmission-gate nfet beside the keeper pfet, and
-  the keeper nfet beside the transmission-gate pfet). No column is split. Each latch breaks
-  its p row once, between its keeper input and its clocked pair.
-- The blocks run shadow latch, D inverter, master latch, clock inverters, slave latch, Q
-  driver and sbb, hbb, comparison, error latch, ERR driver. Only hb, clkn and clkp cross
-  most of the cell.
-- The 36 nfets and 37 pfets take 39 columns and 26 pads in 125 half-steps, 60 sites
-  (27.6 um, 75.1 um²) before routing.
+The recipe places the blocks from left to right as Q driver, clock inverters, slave latch,
+master latch, D inverter, shadow latch, the comparison with the hbb and sbb inverters, error
+latch and ERR driver. sb is the one net that runs past two latches. Each keeper's series node
+stays inside one diffusion run in both rows, so several columns hold one device only, and no
+column is split. clkn and clkp are spines: met1 trunks on the 0.85 and 1.53 um tracks over the
+whole cell, with a via on each of their 7 and 5 pads. The 36 nfets and 37 pfets take 43 columns
+and 30 pads in 131 half-steps, 62 sites (28.52 um, 77.57 um²). The build takes about 10 s.
 
-The router's negotiation does not settle on this placement. After 40 passes clkn, clkp, hb
-and the nets beside them still cross (``tests/test_razor_layout.py`` keeps the case as an
-expected failure). Without clkn, clkp and hb the other 26 nets route. Without clkn and clkp
-only, or without any one of the three, they do not. The cause is the capacity at the pads.
-At a column that carries a pad, li1 cannot pass: the pad's li1 fills the channel, and in the
-diffusion rows the straps of the neighbouring contact columns stand 0.045 um from the
-column. Every net that crosses such a column must do it on met1, which has five tracks
-between the rails on the router's grid, and the pad's own via takes part of one. The
-placement has 26 pads, and 10 of its 39 gate columns have six or seven nets crossing them.
-Other runs tried while the router was built did not settle either: a router grid of 0.14 um
-rows (seven met1 tracks), a third li1 track from single-cut straps, with flat pads low in
-the channel so that one li1 track passes every pad, other step and via costs, slower growth
-of the sharing cost over 60 passes, and the long nets routed first on met1 over the rows
-(their pad stubs then wall the cell off). None of these is kept.
+signoff's drc (the kit's KLayout deck and Magic's full rules), abutment, lvs, pex, lef and
+original checks pass for the flop.
+
+The flop is two sites wider than the 60 sites (27.6 um) of the first placement, which did not
+route. Orders of 60 sites that were tried, with the shadow latch's clocked pair before its
+keeper input, stop with the nets h and hkp in conflict at x = 15.31 um: h has its n and p
+contacts in one column, a wall across the channel that dn, hkp and sb must all cross, and met1
+on 1.19 um is cut there by two clock pads. Ordering the shadow latch as above opens two breaks in
+its diffusion, which makes room and routes, and costs five half-steps. Of the other placements
+tried, those whose latches pair the transmission-gate nfet with the keeper pfet of the same clock
+left 7 to 13 nets in conflict, because their n and p contacts carry different nets and the nets
+braid through the channel. Latches of split columns (transmission gate and clocked keeper each in
+one split column) did not fit their pads. Spines over the diffusion rows (tracks 0.51 and
+2.21 um) walled some n straps in, with no met1 over the row to escape to.
 
 For scale, sky130_fd_sc_hd__dfxtp_1 is 16 sites (20.02 um²). A Razor flop made of kit cells,
 dfxtp_1 for the main flop, dlxtp_1 for the shadow latch and xor2_1 for the comparison, is 35
-sites (43.79 um²), and 47 sites (58.81 um²) with dlxtn_1 as the error latch. The placement
-above is 1.28 times the latter. No extracted figures of the window or of CLK-to-Q exist yet,
-so the window rows still stand on the schematic only.
+sites (43.79 um²), and 47 sites (58.81 um²) with dlxtn_1 as the error latch. Ours is 1.32 times
+the latter and 3.9 times dfxtp_1.
+
+OpenROAD's pin access (``make access``, design notes section LEF) finds these points:
+
+================  ===  ======  ===========  ==========
+Cell              Pin  Points  On crossing  Pad inside
+================  ===  ======  ===========  ==========
+dfxtp_1           CLK  7       2            7
+dfxtp_1           D    5       0            5
+dfxtp_1           Q    3       3            3
+uvmon_razordff_1  CLK  7       2            7
+uvmon_razordff_1  D    3       1            2
+uvmon_razordff_1  ERR  5       5            5
+uvmon_razordff_1  Q    11      11           11
+================  ===  ======  ===========  ==========

@@ -208,9 +208,9 @@ library ("uvmon__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0096411563;
-            rise_capacitance : 0.0096393750;
-            fall_capacitance : 0.0096429375;
+            capacitance : 0.0096427188;
+            rise_capacitance : 0.0096410625;
+            fall_capacitance : 0.0096443750;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,7 +219,7 @@ library ("uvmon__ss_100C_1v60") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.7200000000;
-            max_transition : 2.0610400000;
+            max_transition : 2.0609900000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -229,46 +229,46 @@ library ("uvmon__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0189474000, 0.0243573000, 0.0383546000, 0.0754906000, 0.1708060000, 0.4349270000, 1.1227500000", \
-                    "0.0240586000, 0.0294280000, 0.0435374000, 0.0808323000, 0.1762390000, 0.4404020000, 1.1282400000", \
-                    "0.0344367000, 0.0415037000, 0.0558744000, 0.0932741000, 0.1888090000, 0.4530470000, 1.1409200000", \
-                    "0.0469895000, 0.0586424000, 0.0812115000, 0.1214470000, 0.2170280000, 0.4813340000, 1.1692500000", \
-                    "0.0596729000, 0.0791856000, 0.1172550000, 0.1817570000, 0.2849310000, 0.5491400000, 1.2369800000", \
-                    "0.0641532000, 0.0948935000, 0.1570130000, 0.2649040000, 0.4276970000, 0.7067040000, 1.3940900000", \
-                    "0.0427599000, 0.0883524000, 0.1835530000, 0.3573170000, 0.6279620000, 1.0501400000, 1.7565100000");
+                    values("0.0188622000, 0.0242675000, 0.0382578000, 0.0753898000, 0.1707030000, 0.4348230000, 1.1226500000", \
+                    "0.0239748000, 0.0293446000, 0.0434438000, 0.0807336000, 0.1761370000, 0.4402980000, 1.1281400000", \
+                    "0.0343308000, 0.0414088000, 0.0557888000, 0.0931792000, 0.1887090000, 0.4529440000, 1.1408200000", \
+                    "0.0468402000, 0.0585181000, 0.0811095000, 0.1213580000, 0.2169310000, 0.4812340000, 1.1691500000", \
+                    "0.0594667000, 0.0790122000, 0.1171180000, 0.1816540000, 0.2848400000, 0.5490430000, 1.2368800000", \
+                    "0.0638698000, 0.0946504000, 0.1568250000, 0.2647660000, 0.4275950000, 0.7066110000, 1.3940000000", \
+                    "0.0423838000, 0.0880286000, 0.1833010000, 0.3571310000, 0.6278290000, 1.0500400000, 1.7564200000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0269918000, 0.0347113000, 0.0545207000, 0.1064130000, 0.2390170000, 0.6061570000, 1.5621400000", \
-                    "0.0312326000, 0.0390373000, 0.0592390000, 0.1116210000, 0.2445100000, 0.6117840000, 1.5678200000", \
-                    "0.0431992000, 0.0508379000, 0.0710212000, 0.1238780000, 0.2572430000, 0.6247780000, 1.5809200000", \
-                    "0.0636881000, 0.0754484000, 0.0994393000, 0.1521530000, 0.2859400000, 0.6538580000, 1.6102100000", \
-                    "0.0967620000, 0.1153630000, 0.1533300000, 0.2216830000, 0.3555090000, 0.7236760000, 1.6802300000", \
-                    "0.1497980000, 0.1786250000, 0.2379700000, 0.3456910000, 0.5189350000, 0.8864710000, 1.8427600000", \
-                    "0.2399470000, 0.2832890000, 0.3735860000, 0.5404530000, 0.8121670000, 1.2652100000, 2.2183700000");
+                    values("0.0268706000, 0.0345826000, 0.0543838000, 0.1062700000, 0.2388720000, 0.6060100000, 1.5620000000", \
+                    "0.0311201000, 0.0389184000, 0.0591087000, 0.1114810000, 0.2443650000, 0.6116370000, 1.5676700000", \
+                    "0.0430816000, 0.0507285000, 0.0709006000, 0.1237450000, 0.2571010000, 0.6246330000, 1.5807800000", \
+                    "0.0635427000, 0.0753175000, 0.0993239000, 0.1520300000, 0.2858050000, 0.6537160000, 1.6100600000", \
+                    "0.0965686000, 0.1151930000, 0.1531900000, 0.2215660000, 0.3553840000, 0.7235390000, 1.6800800000", \
+                    "0.1495310000, 0.1783990000, 0.2377870000, 0.3455470000, 0.5188180000, 0.8863440000, 1.8426200000", \
+                    "0.2395830000, 0.2829810000, 0.3733460000, 0.5402700000, 0.8120260000, 1.2650900000, 2.2182400000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0142527000, 0.0215201000, 0.0414830000, 0.0959066000, 0.2364690000, 0.6263990000, 1.6420300000", \
-                    "0.0145006000, 0.0215434000, 0.0414849000, 0.0959087000, 0.2364690000, 0.6264010000, 1.6420300000", \
-                    "0.0219075000, 0.0262871000, 0.0427166000, 0.0959387000, 0.2364830000, 0.6264020000, 1.6420300000", \
-                    "0.0359819000, 0.0430438000, 0.0571939000, 0.0999092000, 0.2365130000, 0.6264140000, 1.6420400000", \
-                    "0.0620316000, 0.0734974000, 0.0956658000, 0.1356000000, 0.2458740000, 0.6264630000, 1.6420700000", \
-                    "0.1057120000, 0.1252270000, 0.1629020000, 0.2254070000, 0.3262940000, 0.6417810000, 1.6421700000", \
-                    "0.1809180000, 0.2116470000, 0.2743060000, 0.3809690000, 0.5376600000, 0.8097550000, 1.6637000000");
+                    values("0.0142114000, 0.0214752000, 0.0414405000, 0.0958627000, 0.2364250000, 0.6263560000, 1.6419800000", \
+                    "0.0144778000, 0.0215020000, 0.0414402000, 0.0958663000, 0.2364250000, 0.6263570000, 1.6419800000", \
+                    "0.0219133000, 0.0262742000, 0.0426839000, 0.0958933000, 0.2364390000, 0.6263580000, 1.6419900000", \
+                    "0.0359435000, 0.0430153000, 0.0571950000, 0.0998839000, 0.2364680000, 0.6263720000, 1.6419900000", \
+                    "0.0619639000, 0.0734511000, 0.0956481000, 0.1355960000, 0.2458480000, 0.6264210000, 1.6420200000", \
+                    "0.1055810000, 0.1251440000, 0.1628510000, 0.2253910000, 0.3262860000, 0.6417500000, 1.6421200000", \
+                    "0.1807170000, 0.2114870000, 0.2742040000, 0.3809180000, 0.5376410000, 0.8097480000, 1.6636600000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0166589000, 0.0257568000, 0.0508035000, 0.1191320000, 0.2956600000, 0.7853810000, 2.0609400000", \
-                    "0.0167096000, 0.0257752000, 0.0508174000, 0.1191380000, 0.2956600000, 0.7853830000, 2.0609400000", \
-                    "0.0193505000, 0.0268662000, 0.0508589000, 0.1191530000, 0.2956700000, 0.7853860000, 2.0609400000", \
-                    "0.0317551000, 0.0395065000, 0.0574932000, 0.1193570000, 0.2957080000, 0.7854060000, 2.0609500000", \
-                    "0.0542690000, 0.0663076000, 0.0903894000, 0.1390420000, 0.2965060000, 0.7854790000, 2.0609800000", \
-                    "0.0937327000, 0.1126400000, 0.1502490000, 0.2172630000, 0.3424300000, 0.7859950000, 2.0610300000", \
-                    "0.1650590000, 0.1939860000, 0.2524610000, 0.3568180000, 0.5244730000, 0.8761390000, 2.0610400000");
+                    values("0.0166055000, 0.0257040000, 0.0507496000, 0.1190770000, 0.2956050000, 0.7853260000, 2.0608900000", \
+                    "0.0166543000, 0.0257126000, 0.0507644000, 0.1190820000, 0.2956050000, 0.7853280000, 2.0608900000", \
+                    "0.0193236000, 0.0268227000, 0.0508021000, 0.1190950000, 0.2956160000, 0.7853320000, 2.0608900000", \
+                    "0.0317258000, 0.0394847000, 0.0574677000, 0.1193070000, 0.2956540000, 0.7853500000, 2.0609000000", \
+                    "0.0541930000, 0.0662626000, 0.0903556000, 0.1390150000, 0.2964610000, 0.7854240000, 2.0609300000", \
+                    "0.0936173000, 0.1125470000, 0.1501920000, 0.2172370000, 0.3424100000, 0.7859410000, 2.0609700000", \
+                    "0.1648700000, 0.1938400000, 0.2523630000, 0.3567660000, 0.5244490000, 0.8761120000, 2.0609900000");
                 }
             }
             internal_power () {
@@ -276,24 +276,24 @@ library ("uvmon__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0213988769, 0.0217940767, 0.0221535962, 0.0223534348, 0.0224335912, 0.0224655811, 0.0224799548", \
-                    "0.0208625568, 0.0212795167, 0.0218041561, 0.0221799947, 0.0223567911, 0.0224303810, 0.0224159548", \
-                    "0.0204787167, 0.0207655965, 0.0213047960, 0.0218535946, 0.0221935910, 0.0223519809, 0.0224159546", \
-                    "0.0204590364, 0.0205855962, 0.0209004757, 0.0214492743, 0.0219263906, 0.0221935805, 0.0223199543", \
-                    "0.0211812756, 0.0210911954, 0.0210519949, 0.0212267135, 0.0216287898, 0.0219839798, 0.0221119535", \
-                    "0.0236641538, 0.0232924736, 0.0227311931, 0.0221473517, 0.0218735880, 0.0219775780, 0.0219839517", \
-                    "0.0305223896, 0.0296790294, 0.0282492689, 0.0263683075, 0.0245007839, 0.0231455738, 0.0225279475");
+                    values("0.0213567969, 0.0217468767, 0.0221015962, 0.0222987148, 0.0223791912, 0.0224095811, 0.0224159548", \
+                    "0.0208257568, 0.0212383967, 0.0217563161, 0.0221275147, 0.0223023911, 0.0223743810, 0.0223519548", \
+                    "0.0204460767, 0.0207299165, 0.0212627160, 0.0218047946, 0.0221407910, 0.0222975809, 0.0223519546", \
+                    "0.0204294364, 0.0205540762, 0.0208646357, 0.0214060743, 0.0218767906, 0.0221391805, 0.0222559543", \
+                    "0.0211542356, 0.0210627154, 0.0210207949, 0.0211902335, 0.0215855898, 0.0219327798, 0.0220639535", \
+                    "0.0236401538, 0.0232667136, 0.0227031931, 0.0221159917, 0.0218367880, 0.0219311780, 0.0219359517", \
+                    "0.0305023896, 0.0296567894, 0.0282241489, 0.0263403075, 0.0244703839, 0.0231071738, 0.0224799475");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("-0.0055988092, -0.0050728206, -0.0044872637, -0.0041238207, -0.0039681022, -0.0039102753, -0.0038989175", \
-                    "-0.0066190775, -0.0060167048, -0.0051378840, -0.0044490810, -0.0041062425, -0.0039610875, -0.0039179698", \
-                    "-0.0075238528, -0.0070412242, -0.0061046913, -0.0050617603, -0.0043985538, -0.0040830789, -0.0039672411", \
-                    "-0.0079653375, -0.0077067889, -0.0070564000, -0.0059474210, -0.0049272385, -0.0043128995, -0.0040597978", \
-                    "-0.0076407954, -0.0076275107, -0.0074359059, -0.0067940309, -0.0057225844, -0.0047581654, -0.0042577997", \
-                    "-0.0055520967, -0.0058957241, -0.0063370632, -0.0065729802, -0.0062204137, -0.0053182188, -0.0045803810", \
-                    "0.0009840843, 0.0000427245, -0.0015180278, -0.0033336472, -0.0046791767, -0.0050871257, -0.0047130320");
+                    values("-0.0056463452, -0.0051237326, -0.0045431997, -0.0041830047, -0.0040282142, -0.0039710433, -0.0039598775", \
+                    "-0.0066605495, -0.0060555528, -0.0051888600, -0.0045061530, -0.0041657625, -0.0040216155, -0.0039788338", \
+                    "-0.0075577408, -0.0070798002, -0.0061492033, -0.0051142083, -0.0044559458, -0.0041427429, -0.0040278011", \
+                    "-0.0079961055, -0.0077401649, -0.0070941920, -0.0059933890, -0.0049805185, -0.0043707875, -0.0041196218", \
+                    "-0.0076685074, -0.0076566627, -0.0074682419, -0.0068325749, -0.0057694484, -0.0048125814, -0.0043160877", \
+                    "-0.0055758887, -0.0059212921, -0.0063653192, -0.0066053322, -0.0062595337, -0.0053665228, -0.0046355010", \
+                    "0.0009654075, 0.0000216133, -0.0015425014, -0.0033616472, -0.0047118807, -0.0051276697, -0.0047625360");
                 }
             }
         }

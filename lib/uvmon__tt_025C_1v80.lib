@@ -208,9 +208,9 @@ library ("uvmon__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0097901944;
-            rise_capacitance : 0.0097914444;
-            fall_capacitance : 0.0097889444;
+            capacitance : 0.0097913611;
+            rise_capacitance : 0.0097924444;
+            fall_capacitance : 0.0097902778;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,7 +219,7 @@ library ("uvmon__tt_025C_1v80") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.7200000000;
-            max_transition : 1.2941600000;
+            max_transition : 1.2941400000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -229,46 +229,46 @@ library ("uvmon__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0143438000, 0.0183980000, 0.0288937000, 0.0564730000, 0.1269570000, 0.3220920000, 0.8301880000", \
-                    "0.0195371000, 0.0234315000, 0.0338769000, 0.0615866000, 0.1321890000, 0.3273870000, 0.8355120000", \
-                    "0.0272613000, 0.0335886000, 0.0460142000, 0.0736301000, 0.1443320000, 0.3396280000, 0.8477990000", \
-                    "0.0369012000, 0.0469257000, 0.0667002000, 0.1012000000, 0.1717560000, 0.3670510000, 0.8752640000", \
-                    "0.0488593000, 0.0641528000, 0.0955003000, 0.1510530000, 0.2380740000, 0.4329820000, 0.9410160000", \
-                    "0.0629024000, 0.0848865000, 0.1313700000, 0.2184070000, 0.3578720000, 0.5868090000, 1.0938800000", \
-                    "0.0775212000, 0.1083420000, 0.1745330000, 0.3027270000, 0.5206690000, 0.8830540000, 1.4475400000");
+                    values("0.0142878000, 0.0183369000, 0.0288257000, 0.0564006000, 0.1268820000, 0.3220170000, 0.8301120000", \
+                    "0.0194814000, 0.0233755000, 0.0338129000, 0.0615173000, 0.1321150000, 0.3273120000, 0.8354360000", \
+                    "0.0271772000, 0.0335160000, 0.0459556000, 0.0735643000, 0.1442610000, 0.3395540000, 0.8477240000", \
+                    "0.0367908000, 0.0468313000, 0.0666239000, 0.1011400000, 0.1716890000, 0.3669790000, 0.8751900000", \
+                    "0.0487172000, 0.0640300000, 0.0954002000, 0.1509770000, 0.2380120000, 0.4329140000, 0.9409440000", \
+                    "0.0627192000, 0.0847294000, 0.1312420000, 0.2183080000, 0.3577970000, 0.5867470000, 1.0938100000", \
+                    "0.0772831000, 0.1081340000, 0.1743700000, 0.3026000000, 0.5205730000, 0.8829810000, 1.4474800000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0169113000, 0.0215888000, 0.0335940000, 0.0648838000, 0.1446430000, 0.3653630000, 0.9400390000", \
-                    "0.0210606000, 0.0256832000, 0.0378344000, 0.0694269000, 0.1493960000, 0.3702170000, 0.9449330000", \
-                    "0.0287712000, 0.0352340000, 0.0484835000, 0.0801925000, 0.1604350000, 0.3814380000, 0.9562340000", \
-                    "0.0384086000, 0.0481944000, 0.0683332000, 0.1051900000, 0.1854160000, 0.4065860000, 0.9815010000", \
-                    "0.0508172000, 0.0654085000, 0.0959942000, 0.1527190000, 0.2463500000, 0.4671340000, 1.0419900000", \
-                    "0.0657419000, 0.0869949000, 0.1318460000, 0.2170760000, 0.3602140000, 0.6091040000, 1.1827400000", \
-                    "0.0817450000, 0.1121250000, 0.1768150000, 0.3010050000, 0.5152350000, 0.8898980000, 1.5095900000");
+                    values("0.0168393000, 0.0215126000, 0.0335124000, 0.0647978000, 0.1445550000, 0.3652750000, 0.9399490000", \
+                    "0.0209928000, 0.0256127000, 0.0377570000, 0.0693437000, 0.1493090000, 0.3701280000, 0.9448450000", \
+                    "0.0286864000, 0.0351570000, 0.0484125000, 0.0801140000, 0.1603510000, 0.3813510000, 0.9561450000", \
+                    "0.0383034000, 0.0480965000, 0.0682489000, 0.1051170000, 0.1853360000, 0.4065010000, 0.9814130000", \
+                    "0.0506779000, 0.0652882000, 0.0958925000, 0.1526340000, 0.2462770000, 0.4670530000, 1.0419000000", \
+                    "0.0655603000, 0.0868414000, 0.1317210000, 0.2169760000, 0.3601310000, 0.6090290000, 1.1826600000", \
+                    "0.0815044000, 0.1119220000, 0.1766550000, 0.3008830000, 0.5151360000, 0.8898170000, 1.5095200000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0102382000, 0.0156694000, 0.0306151000, 0.0713397000, 0.1765120000, 0.4682640000, 1.2281700000", \
-                    "0.0118860000, 0.0163251000, 0.0306327000, 0.0713477000, 0.1765140000, 0.4682660000, 1.2281700000", \
-                    "0.0194903000, 0.0237305000, 0.0342224000, 0.0714032000, 0.1765310000, 0.4682680000, 1.2281700000", \
-                    "0.0309628000, 0.0375300000, 0.0508354000, 0.0801825000, 0.1766840000, 0.4683020000, 1.2281900000", \
-                    "0.0508122000, 0.0615295000, 0.0826175000, 0.1194720000, 0.1963060000, 0.4683450000, 1.2282500000", \
-                    "0.0856946000, 0.1013930000, 0.1346810000, 0.1939560000, 0.2864770000, 0.5054690000, 1.2283800000", \
-                    "0.1536110000, 0.1747470000, 0.2221660000, 0.3145450000, 0.4628870000, 0.7046920000, 1.2941600000");
+                    values("0.0102045000, 0.0156369000, 0.0305817000, 0.0713071000, 0.1764790000, 0.4682310000, 1.2281400000", \
+                    "0.0118700000, 0.0163070000, 0.0306014000, 0.0713151000, 0.1764810000, 0.4682330000, 1.2281400000", \
+                    "0.0194574000, 0.0237242000, 0.0342026000, 0.0713752000, 0.1764980000, 0.4682350000, 1.2281400000", \
+                    "0.0309072000, 0.0375061000, 0.0508084000, 0.0801659000, 0.1766530000, 0.4682700000, 1.2281500000", \
+                    "0.0507381000, 0.0614692000, 0.0825795000, 0.1194550000, 0.1962900000, 0.4683140000, 1.2282200000", \
+                    "0.0855921000, 0.1013060000, 0.1346200000, 0.1939210000, 0.2864600000, 0.5054480000, 1.2283400000", \
+                    "0.1534700000, 0.1746250000, 0.2220720000, 0.3144830000, 0.4628530000, 0.7046780000, 1.2941400000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0095999700, 0.0150070000, 0.0298817000, 0.0704710000, 0.1753300000, 0.4662350000, 1.2239400000", \
-                    "0.0102809000, 0.0151104000, 0.0299127000, 0.0704819000, 0.1753340000, 0.4662360000, 1.2239400000", \
-                    "0.0161695000, 0.0205727000, 0.0320423000, 0.0705278000, 0.1753420000, 0.4662440000, 1.2239500000", \
-                    "0.0262907000, 0.0329640000, 0.0463833000, 0.0768994000, 0.1753850000, 0.4662630000, 1.2239500000", \
-                    "0.0442006000, 0.0542705000, 0.0748599000, 0.1123560000, 0.1909100000, 0.4664080000, 1.2240300000", \
-                    "0.0774613000, 0.0918996000, 0.1222390000, 0.1790750000, 0.2734820000, 0.4958220000, 1.2241100000", \
-                    "0.1429120000, 0.1632120000, 0.2064700000, 0.2895420000, 0.4318140000, 0.6792330000, 1.2753300000");
+                    values("0.0095726100, 0.0149728000, 0.0298501000, 0.0704386000, 0.1752970000, 0.4662020000, 1.2239100000", \
+                    "0.0102549000, 0.0150778000, 0.0298809000, 0.0704489000, 0.1753020000, 0.4662040000, 1.2239100000", \
+                    "0.0161518000, 0.0205592000, 0.0320240000, 0.0704926000, 0.1753070000, 0.4662120000, 1.2239100000", \
+                    "0.0262546000, 0.0329321000, 0.0463639000, 0.0768775000, 0.1753550000, 0.4662290000, 1.2239200000", \
+                    "0.0441286000, 0.0542239000, 0.0748260000, 0.1123410000, 0.1908940000, 0.4663750000, 1.2240000000", \
+                    "0.0773694000, 0.0918298000, 0.1221880000, 0.1790400000, 0.2734680000, 0.4958000000, 1.2240800000", \
+                    "0.1427870000, 0.1631040000, 0.2063880000, 0.2894910000, 0.4317830000, 0.6792190000, 1.2753100000");
                 }
             }
             internal_power () {
@@ -276,24 +276,24 @@ library ("uvmon__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("0.0262580398, 0.0268932597, 0.0276317997, 0.0281248196, 0.0283481993, 0.0284399985, 0.0284759964", \
-                    "0.0256307398, 0.0261192597, 0.0269283597, 0.0277063196, 0.0281501993, 0.0283535985, 0.0283859964", \
-                    "0.0255398397, 0.0257407197, 0.0262364397, 0.0270673196, 0.0277739993, 0.0281717985, 0.0283319964", \
-                    "0.0262650597, 0.0262065597, 0.0262484997, 0.0266272195, 0.0272969993, 0.0278459985, 0.0281519964", \
-                    "0.0291065397, 0.0286630196, 0.0280304996, 0.0274490995, 0.0273131992, 0.0275975984, 0.0278279963", \
-                    "0.0371131195, 0.0360633595, 0.0343312195, 0.0321010193, 0.0300131991, 0.0286811983, 0.0280079962", \
-                    "0.0575602192, 0.0556072192, 0.0520005591, 0.0468532790, 0.0410003987, 0.0352259979, 0.0312659959");
+                    values("0.0262128598, 0.0268414197, 0.0275711397, 0.0280582196, 0.0282779993, 0.0283697985, 0.0284039964", \
+                    "0.0255920398, 0.0260753397, 0.0268756197, 0.0276443996, 0.0280835993, 0.0282833985, 0.0283139964", \
+                    "0.0255072597, 0.0257036397, 0.0261923397, 0.0270131396, 0.0277109993, 0.0281051985, 0.0282599964", \
+                    "0.0262335597, 0.0261734397, 0.0262112397, 0.0265820395, 0.0272411993, 0.0277829985, 0.0280799964", \
+                    "0.0290788197, 0.0286333196, 0.0279977396, 0.0274114795, 0.0272681992, 0.0275417984, 0.0277739963", \
+                    "0.0370906195, 0.0360377995, 0.0343020595, 0.0320680793, 0.0299735991, 0.0286343983, 0.0279539962", \
+                    "0.0575441992, 0.0555877792, 0.0519760791, 0.0468241190, 0.0409661987, 0.0351863979, 0.0312119959");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1200000000, 0.2800000000, 0.6500000000, 1.5000000000");
                     index_2("0.0020000000, 0.0052000000, 0.0140000000, 0.0380000000, 0.1000000000, 0.2720000000, 0.7200000000");
-                    values("-0.0081157402, -0.0073933870, -0.0065169443, -0.0059283444, -0.0056660606, -0.0055564833, -0.0055190151", \
-                    "-0.0093492882, -0.0086264850, -0.0074800783, -0.0064429904, -0.0058904026, -0.0056448893, -0.0055511711", \
-                    "-0.0101748822, -0.0097267590, -0.0086942743, -0.0073334384, -0.0063479866, -0.0058386653, -0.0056320151", \
-                    "-0.0101756282, -0.0100515411, -0.0095421363, -0.0084070384, -0.0070967586, -0.0061914193, -0.0057763831", \
-                    "-0.0082384823, -0.0086325071, -0.0089774003, -0.0088235004, -0.0079135587, -0.0067506034, -0.0060425272", \
-                    "-0.0009616424, -0.0023248952, -0.0043964385, -0.0063065266, -0.0072061428, -0.0069413875, -0.0062732173", \
-                    "0.0190381313, 0.0164495285, 0.0115611652, 0.0049922092, -0.0004910801, -0.0039439818, -0.0052044216");
+                    values("-0.0081735562, -0.0074560630, -0.0065862803, -0.0060023784, -0.0057420926, -0.0056333433, -0.0055961451", \
+                    "-0.0094000662, -0.0086824110, -0.0075429523, -0.0065135144, -0.0059649226, -0.0057211373, -0.0056280851", \
+                    "-0.0102187842, -0.0097742430, -0.0087490303, -0.0073979144, -0.0064191586, -0.0059135633, -0.0057084071", \
+                    "-0.0102148862, -0.0100943451, -0.0095892603, -0.0084628744, -0.0071620086, -0.0062635633, -0.0058516231", \
+                    "-0.0082722323, -0.0086692631, -0.0090182243, -0.0088706244, -0.0079703847, -0.0068174914, -0.0061153192", \
+                    "-0.0009870260, -0.0023542712, -0.0044312505, -0.0063470806, -0.0072539328, -0.0069998695, -0.0063411673", \
+                    "0.0190213913, 0.0164283785, 0.0115336792, 0.0049575412, -0.0005319455, -0.0039930858, -0.0052643796");
                 }
             }
         }

@@ -403,3 +403,30 @@ def test_inverter_output_met1_is_under_its_pin(tmp_path):
     metal = lef_layer_boxes(lef_block(lef, "PIN Y", "END Y"), "met1")
     assert metal
     assert not set(metal) & set(lef_layer_boxes(lef_block(lef, "OBS", "END"), "met1"))
+
+
+# PAD PLACEMENTS TRIED IN TURN
+def test_second_pad_placement_is_routed_when_the_first_fails(tmp_path, monkeypatch):
+    tried = []
+    route = cell.route
+
+    def first_fails(rules, placed, layout, pads, *arguments):
+        tried.append(len(tried))
+        if len(tried) == 1:
+            raise router.RoutingError("net Y cannot be routed in the cell")
+        return route(rules, placed, layout, pads, *arguments)
+
+    monkeypatch.setattr(cell, "route", first_fails)
+    width = build_into(tmp_path, ROOT / "cells" / "uvmon_inv_1")
+    assert tried == [0, 1] and width == 3 * Rules().nm("site_width")
+
+
+def test_every_placement_failing_names_them_all(tmp_path, monkeypatch):
+    def never(*arguments):
+        raise router.RoutingError("net Y cannot be routed in the cell")
+
+    monkeypatch.setattr(cell, "route", never)
+    monkeypatch.setattr(cell, "MAX_EXTRA_SITES", 1)
+    with pytest.raises(cell.BuildError, match=r"\(pads by forms\); tried 2 pad placements at 1 more sites"):
+        build_into(tmp_path / "out", ROOT / "cells" / "uvmon_inv_1")
+    assert written(tmp_path / "out") == []

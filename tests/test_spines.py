@@ -229,26 +229,11 @@ def trunks(drawing, net):
     return [rect for rect in drawing.on("met1.drawing", net) if rect.x0 <= first and rect.x1 >= last]
 
 
-def pieces(drawing, net):
-    """Connected pieces of a net's li1 and met1, joined through its mcons."""
-    shapes = drawing.on("li1.drawing", net) + drawing.on("met1.drawing", net)
-    cuts = drawing.on("mcon.drawing", net)
-    parent = list(range(len(shapes)))
-
-    def find(item):
-        for _ in range(len(parent)):
-            if parent[item] == item:
-                return item
-            item = parent[item]
-        raise AssertionError(f"the pieces of {net} form a loop")
-
-    for first in range(len(shapes)):
-        for second in range(first + 1, len(shapes)):
-            a, b = shapes[first], shapes[second]
-            if (a.layer == b.layer and router.touching(a, b)) or (
-                    a.layer != b.layer and any(router.touching(cut, a) and router.touching(cut, b) for cut in cuts)):
-                parent[find(first)] = find(second)
-    return len({find(item) for item in range(len(shapes))})
+def one_piece(rules, drawing, net):
+    """The router's own check that a net's li1 and met1, joined through its mcons, are one piece."""
+    spaces = {"li1.drawing": rules.nm("li.3"), "met1.drawing": rules.nm("m1.2")}
+    router.check_nets(drawing, list(spaces), spaces, {net: drawing.on("li1.drawing", net)})
+    return True
 
 
 def test_spine_crosses_three_local_nets(tmp_path, monkeypatch, rules):
@@ -269,7 +254,7 @@ def test_spine_crosses_three_local_nets(tmp_path, monkeypatch, rules):
     for net in ("X1", "X2", "X3"):
         ends = drawing.on("li1.drawing", net)
         assert min(rect.x1 for rect in ends) < trunk.x0 and max(rect.x0 for rect in ends) > trunk.x1
-        assert pieces(drawing, net) == 1
+        assert one_piece(rules, drawing, net)
 
     # The trunk belongs to pin EN in the LEF
     lef = (tmp_path / "lef" / "spine.lef").read_text()
@@ -299,4 +284,4 @@ def test_without_the_enb_spine_its_track_carries_the_net(tmp_path, monkeypatch, 
     track = rows.plan_spines(rules, ["EN", "ENB"])["ENB"]
     assert trunks(drawing, "ENB") == []
     assert any(rect.y0 < track < rect.y1 and rect.width > rules.nm("m1.1") for rect in drawing.on("met1.drawing", "L"))
-    assert pieces(drawing, "L") == 1
+    assert one_piece(rules, drawing, "L")

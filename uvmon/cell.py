@@ -71,60 +71,34 @@ def draw(rules, schematic, recipe):
         drawing = Drawing()
         return drawing, rows.draw(rules, drawing, columns, extra, schematic.ports)
 
-    placed, layout, pads = rows.with_pads(rules, build_rows, columns, spines)
-    for pad in pads:
+    placements = [rows.with_pads(rules, build_rows, columns, spines, ranking) for ranking in rows.PAD_RANKINGS]
+    for pad in placements[0][2]:
         if pad.net in RAILS:
             raise BuildError(f"gate tied to {pad.net}: the generator has no tie cells")
 
     # ROUTE
-    # npc round a pad that leaves the band keeps half of npc.2 from the side. The cell grows by
-    # a site at a time until every net is routed.
-    outside = [pad.npc for pad in pads if pad.npc.y0 < rules.nm("npc_bottom") or pad.npc.y1 > rules.nm("npc_top")]
+    # Each placement of the pads is routed in turn, and the cell grows by a site at a time until
+    # one of them routes. npc round a pad that leaves the band keeps half of npc.2 from the side.
     margin = rules.nm("li.3") // 2
     tracks_y = list(range(rules.nm("track_offset_y"), height, rules.nm("track_pitch_y")))
-    last_error = None
+    errors = []
     for extra_sites in range(MAX_EXTRA_SITES + 1):
-        drawing = Drawing(list(placed.rects), list(placed.labels))
-        width = frame.cell_width(rules, placed, extra_sites, outside)
-        frame.add_frame(rules, drawing, width, RAILS)
-        rows.add_npc(rules, drawing, pads, layout)
-        all_tracks_x = list(range(rules.nm("track_offset_x"), width, rules.nm("track_pitch_x")))
-        tracks_x = [x for x in all_tracks_x if x - rules.nm("li.1") // 2 >= margin
-                    and x + rules.nm("li.1") // 2 <= width - margin]
-        xs = [layout.x(step) for step in range(-(layout.x0 // layout.half) - 1, width // layout.half + 2)]
-        try:
-            # SPINES
-            joined = {}
-            for net, track in spines.items():
-                own = [pad for pad in pads if pad.net == net]
-                joined[net] = tuple(router.draw_spine(rules, drawing, net, own, track) + [pad.li1 for pad in own])
-
-            # ACCESS POINTS
-            ways = rows.corridors(rules, layout)
-            points = {net: router.reserve_access(rules, drawing, net, tracks_x, tracks_y, width, ways)
-                      for net in inputs + outputs}
-            blockages = [area for _, _, area in points.values()]
-
-            terminals = {}
-            for rect in drawing.on("li1.drawing"):
-                if rect.net is not None and rect.net not in RAILS:
-                    terminals.setdefault(rect.net, []).append(rect)
-            routed = {net: ([joined[net]] if net in joined else [])
-                      + [rect for rect in rects if net not in joined or rect not in joined[net]]
-                      for net, rects in terminals.items()}
-            router.Router(rules, drawing, xs, rows.route_rows(rules)).route(routed, width, blockages)
-            spaces = {"li1.drawing": rules.nm("li.3"), "met1.drawing": rules.nm("m1.2")}
-            widths = {"li1.drawing": rules.nm("li.1"), "met1.drawing": rules.nm("m1.1")}
-            router.bridge_gaps(drawing, list(spaces), spaces, widths, rules.grid)
-            areas = {"li1.drawing": rules.area("li.6"), "met1.drawing": rules.area("m1.6")}
-            router.check_nets(drawing, list(spaces), spaces, terminals, areas)
-            break
-        except router.RoutingError as error:
-            last_error = error
+        for ranking, (placed, layout, pads) in zip(rows.PAD_RANKINGS, placements):
+            try:
+                drawing, width, points = route(rules, placed, layout, pads, spines, inputs + outputs, extra_sites,
+                                               margin, tracks_y)
+                break
+            except router.RoutingError as error:
+                errors.append(f"{error} (pads by {ranking})")
+        else:
+            continue
+        break
     else:
-        raise BuildError(f"{last_error} (tried {MAX_EXTRA_SITES} more sites)")
+        raise BuildError(f"{errors[-1]}; tried {len(rows.PAD_RANKINGS)} pad placements at {MAX_EXTRA_SITES} "
+                         f"more sites")
 
     # PINS
+    all_tracks_x = list(range(rules.nm("track_offset_x"), width, rules.nm("track_pitch_x")))
     for net in inputs + outputs:
         if net in inputs:
             router.stretch_pin(rules, drawing, net, tracks_y)
@@ -140,6 +114,47 @@ def draw(rules, schematic, recipe):
 
     frame.add_supply_pins(rules, drawing, width, RAILS, WELLS)
     return drawing, width, inputs, outputs
+
+
+def route(rules, placed, layout, pads, spines, pins, extra_sites, margin, tracks_y):
+    """Frame, spines, access points and wiring of placed rows at one width; returns (drawing, width, access
+    points) or raises RoutingError."""
+    outside = [pad.npc for pad in pads if pad.npc.y0 < rules.nm("npc_bottom") or pad.npc.y1 > rules.nm("npc_top")]
+    drawing = Drawing(list(placed.rects), list(placed.labels))
+    width = frame.cell_width(rules, placed, extra_sites, outside)
+    frame.add_frame(rules, drawing, width, RAILS)
+    rows.add_npc(rules, drawing, pads, layout)
+    all_tracks_x = list(range(rules.nm("track_offset_x"), width, rules.nm("track_pitch_x")))
+    tracks_x = [x for x in all_tracks_x if x - rules.nm("li.1") // 2 >= margin
+                and x + rules.nm("li.1") // 2 <= width - margin]
+    xs = [layout.x(step) for step in range(-(layout.x0 // layout.half) - 1, width // layout.half + 2)]
+
+    # SPINES
+    joined = {}
+    for net, track in spines.items():
+        own = [pad for pad in pads if pad.net == net]
+        joined[net] = tuple(router.draw_spine(rules, drawing, net, own, track) + [pad.li1 for pad in own])
+
+    # ACCESS POINTS
+    ways = rows.corridors(rules, layout)
+    points = {net: router.reserve_access(rules, drawing, net, tracks_x, tracks_y, width, ways) for net in pins}
+    blockages = [area for _, _, area in points.values()]
+
+    # WIRES
+    terminals = {}
+    for rect in drawing.on("li1.drawing"):
+        if rect.net is not None and rect.net not in RAILS:
+            terminals.setdefault(rect.net, []).append(rect)
+    routed = {net: ([joined[net]] if net in joined else [])
+              + [rect for rect in rects if net not in joined or rect not in joined[net]]
+              for net, rects in terminals.items()}
+    router.Router(rules, drawing, xs, rows.route_rows(rules)).route(routed, width, blockages)
+    spaces = {"li1.drawing": rules.nm("li.3"), "met1.drawing": rules.nm("m1.2")}
+    widths = {"li1.drawing": rules.nm("li.1"), "met1.drawing": rules.nm("m1.1")}
+    router.bridge_gaps(drawing, list(spaces), spaces, widths, rules.grid)
+    areas = {"li1.drawing": rules.area("li.6"), "met1.drawing": rules.area("m1.6")}
+    router.check_nets(drawing, list(spaces), spaces, terminals, areas)
+    return drawing, width, points
 
 
 def write_gds(drawing, name, path):

@@ -8,6 +8,7 @@ from .router import spaced
 
 RAILS = ("VGND", "VPWR")
 PAD_OFFSETS = (0, -1, 1, -2, 2)  # half-steps from a gate
+PAD_RANKINGS = ("rails", "forms")  # orders of pad candidates, tried in turn until one routes
 WIDENINGS = 400                  # placements tried before a pad is given up
 
 
@@ -373,9 +374,14 @@ def spine_metal(rules, licon, track, net=None):
     return metal
 
 
-def place_pads(rules, drawing, rows, spines=None):
+def place_pads(rules, drawing, rows, spines=None, ranking=PAD_RANKINGS[0]):
     """One pad per poly group; a spine's pad (spines: net -> met1 track) carries the met1 of its via.
-    Raises Blocked for the first group that no candidate fits."""
+    Raises Blocked for the first group that no candidate fits.
+
+    Candidates that block fewest ways of the straps come first, and a spine's pads nearest its track.
+    Then, with the ranking "rails", those over a rail column and nearest the group's gates and the
+    cell's left side, and with "forms", the pad forms in the order of pad_forms first.
+    """
     size = rules.nm("licon.3")
     side, end = rules.nm("licon.8"), rules.nm("licon.8a")
     li_end = rules.nm("li.5")
@@ -396,14 +402,13 @@ def place_pads(rules, drawing, rows, spines=None):
     metal_space, half_wire = rules.nm("m1.2"), rules.nm("m1.1") // 2
     trunks = [Rect("met1.drawing", 0, track - half_wire, edge, track + half_wire, net) for net, track in spines.items()]
     ways = corridors(rules, rows)
+    signal_straps = [strap for strap in rows.straps if strap.net not in RAILS]
     placed_poly = []
     pads = []
     for group in groups(rows.columns):
         own = [rows.gate_polys[member] for member in group.members]
         others = [rect for key, rect in rows.gate_polys.items() if key not in group.members] + placed_poly
         gate_xs = [rows.x(rows.plan.steps[index]) for index, _ in group.members]
-        # Pads that leave every signal strap its way into the channel are tried first, a spine's pads
-        # nearest its track, then by form, and those nearest the group's gates.
         split = _split_half(group, rows)
         candidates = []
         track = spines.get(group.net)
@@ -413,20 +418,25 @@ def place_pads(rules, drawing, rows, spines=None):
                     x = rows.x(rows.plan.steps[index] + offset)
                     li1 = pad_li1(rules, x, y, flat, group.net)
                     crossed = sum(1 for way in ways if way.net != group.net and not spaced(li1, way, li_space))
-                    blocked = (crossed, abs(y - track) if track is not None else 0)
+                    near = sum(1 for strap in signal_straps if abs((strap.x0 + strap.x1) // 2 - x) < 2 * li_space)
+                    drop = abs(y - track) if track is not None else 0
+                    if ranking == "rails":
+                        key = ((crossed, near, drop), abs(offset), x, rank)
+                    else:
+                        key = ((crossed, drop), rank, abs(offset), x)
+
                     # The halves of a split column take pads on opposite sides of their gate, as far
                     # out as they fit, the nfet's low and the pfet's high, so that their poly keeps
                     # poly.2 apart; that comes before the ways of the straps.
-                    order, reach = rank, abs(offset)
                     wrong_side = False
                     if split:
                         low_half = group.members[0][1] == "n"
                         wrong_side = offset >= 0 if low_half else offset <= 0
-                        blocked, order, reach = (y if low_half else -y, blocked, flat), 0, -abs(offset)
-                    candidates.append((wrong_side, blocked, order, reach, x, y, flat))
+                        key = ((y if low_half else -y, crossed, flat), -abs(offset), x, 0)
+                    candidates.append((wrong_side, *key, y, flat, x))
         # A pad that would widen the cell is taken only when no other one fits.
         found = wider = None
-        for *_, x, y, flat in sorted(candidates):
+        for *_, y, flat, x in sorted(candidates):
             candidate = _pad_shapes(rules, group, rows, own, gate_xs, x, y, flat)
             if candidate is None:
                 continue
@@ -539,7 +549,7 @@ def _split_half(group, rows):
     return kind in ("n", "p") and rows.columns[index].split
 
 
-def with_pads(rules, build_rows, columns, spines=None):
+def with_pads(rules, build_rows, columns, spines=None, ranking=PAD_RANKINGS[0]):
     """Draw the rows, widening the gap left of a blocked group one half-step at a time until every pad fits.
 
     build_rows(extra) draws into a fresh drawing and returns (drawing, rows).
@@ -548,7 +558,7 @@ def with_pads(rules, build_rows, columns, spines=None):
     for _ in range(WIDENINGS):
         drawing, rows = build_rows(extra)
         try:
-            return drawing, rows, place_pads(rules, drawing, rows, spines)
+            return drawing, rows, place_pads(rules, drawing, rows, spines, ranking)
         except Blocked as blocked:
             first = blocked.group.members[0][0]
             last = blocked.group.members[-1][0]

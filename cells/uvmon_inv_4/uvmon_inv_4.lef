@@ -14,12 +14,9 @@ MACRO uvmon_inv_4
     ANTENNAGATEAREA 0.966000 ;
     PORT
       LAYER li1 ;
-        RECT 1.895 0.765 2.065 1.105 ;
-        RECT 1.985 0.765 2.200 1.105 ;
-        RECT 2.030 0.765 2.360 1.105 ;
-        RECT 1.895 1.105 2.065 1.275 ;
-        RECT 1.985 1.105 2.200 1.275 ;
-        RECT 2.030 1.105 2.360 1.275 ;
+        RECT 0.145 0.765 0.345 1.105 ;
+        RECT 0.175 0.995 0.345 1.325 ;
+        RECT 0.145 1.105 0.345 1.275 ;
     END
   END A
   PIN VGND

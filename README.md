@@ -10,7 +10,7 @@ recipe, with our own device primitives, channel router and design-rule table.
 | uvmon_inv_1 | Y = !A, symmetric unit stage | 3 sites | built |
 | uvmon_inv_4 | Y = !A, four unit stages | 9 sites | built |
 | uvmon_clkbuf_16 | tapered clock buffer, F = 64 | | planned |
-| uvmon_razordff_1 | flop with shadow latch and ERR (doc/razor.rst) | 60 sites placed, not routed | schematic, window bench, functional model and placement |
+| uvmon_razordff_1 | flop with shadow latch and ERR (doc/razor.rst) | 62 sites | layout, LEF, window bench on the extracted netlist, functional model; no Liberty yet |
 | uvmon_canarydff_1 | flop with canary flop and ERR | | planned |
 
 What is not built or not met yet is listed, with its reason, in `signoff/pending`.

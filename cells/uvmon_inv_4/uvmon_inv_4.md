@@ -21,10 +21,10 @@ Timing is given at an input slew of 50 ps and a load of 10 fF, interpolated in t
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|--:|--:|
-| cell_rise (ps) | 39.2 | 48.1 |
-| cell_fall (ps) | 41.4 | 60.7 |
-| rise_transition (ps) | 28.9 | 35.0 |
-| fall_transition (ps) | 26.5 | 39.9 |
+| cell_rise (ps) | 39.2 | 48.0 |
+| cell_fall (ps) | 41.4 | 60.6 |
+| rise_transition (ps) | 28.9 | 34.9 |
+| fall_transition (ps) | 26.4 | 39.8 |
 | max_capacitance of Y (fF) | 720 | 720 |
 | max_transition of Y (ps) | 1294 | 2061 |
 | cell_leakage_power (pW) | 1200 | 9427 |
@@ -45,12 +45,12 @@ The kit comparison drives both cells from a 50 ps input slew, and gives delay an
 | Figure | uvmon_inv_4 at tt_025C_1v80 | sky130_fd_sc_hd__inv_4 at tt_025C_1v80 | uvmon_inv_4 at ss_100C_1v60 | sky130_fd_sc_hd__inv_4 at ss_100C_1v60 |
 |---|--:|--:|--:|--:|
 | FO4 delay, output rising (ps) | 92.8 | 115 | 138 | 166 |
-| FO4 delay, output falling (ps) | 93.0 | 82.5 | 152 | 130 |
-| FO4 delay, mean (ps) | 92.9 | 98.6 | 145 | 148 |
-| Delay at 10 fF, output rising (ps) | 39.9 | 55.1 | 48.3 | 70.4 |
-| Delay at 10 fF, output falling (ps) | 42.0 | 32.9 | 60.7 | 44.6 |
-| Slew at 10 fF, output rising (ps) | 28.3 | 37.6 | 34.3 | 51.5 |
-| Slew at 10 fF, output falling (ps) | 25.9 | 20.5 | 39.5 | 25.1 |
+| FO4 delay, output falling (ps) | 92.9 | 82.5 | 152 | 130 |
+| FO4 delay, mean (ps) | 92.8 | 98.6 | 145 | 148 |
+| Delay at 10 fF, output rising (ps) | 39.9 | 55.1 | 48.2 | 70.4 |
+| Delay at 10 fF, output falling (ps) | 41.9 | 32.9 | 60.6 | 44.6 |
+| Slew at 10 fF, output rising (ps) | 28.2 | 37.6 | 34.3 | 51.5 |
+| Slew at 10 fF, output falling (ps) | 25.9 | 20.5 | 39.4 | 25.1 |
 | Input capacitance (fF) | 9.79 | 9.60 | 9.64 | 9.39 |
 | FO4 energy (fJ) | 145 | 144 | 114 | 112 |
 | Leakage, A low (pW) | 0.231 | 0.829 | 2.93 | 20.9 |
