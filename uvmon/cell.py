@@ -82,17 +82,15 @@ def draw(rules, schematic, recipe):
     margin = rules.nm("li.3") // 2
     tracks_y = list(range(rules.nm("track_offset_y"), height, rules.nm("track_pitch_y")))
     errors = []
-    for extra_sites in range(MAX_EXTRA_SITES + 1):
-        for ranking, (placed, layout, pads) in zip(rows.PAD_RANKINGS, placements):
-            try:
-                drawing, width, points = route(rules, placed, layout, pads, spines, inputs + outputs, extra_sites,
-                                               margin, tracks_y)
-                break
-            except router.RoutingError as error:
-                errors.append(f"{error} (pads by {ranking})")
-        else:
-            continue
-        break
+    attempts = [(extra_sites, ranking, placement) for extra_sites in range(MAX_EXTRA_SITES + 1)
+                for ranking, placement in zip(rows.PAD_RANKINGS, placements)]
+    for extra_sites, ranking, (placed, layout, pads) in attempts:
+        try:
+            drawing, width, points = route(rules, placed, layout, pads, spines, inputs + outputs, extra_sites,
+                                           margin, tracks_y)
+            break
+        except router.RoutingError as error:
+            errors.append(f"{error} (pads by {ranking})")
     else:
         raise BuildError(f"{errors[-1]}; tried {len(rows.PAD_RANKINGS)} pad placements at {MAX_EXTRA_SITES} "
                          f"more sites")

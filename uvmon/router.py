@@ -360,8 +360,9 @@ class Router:
         """Route every net of nets and draw the wires.
 
         nets maps a net to its terminals, each an li1 rectangle or a tuple of li1 and met1 rectangles
-        that are joined already (a spine). blockages are met1 rectangles of no net, which every wire
-        keeps m1.2 from and which are not drawn.
+        that are joined already (a spine). blockages are met1 rectangles that are not drawn, the
+        keep-outs of the pins' access points: wires of other nets keep m1.2 from them, and the
+        pin's own net may run over its own.
         """
         self.width = width
         fixed = list(self.drawing.rects) + list(blockages)
