@@ -138,8 +138,9 @@ these ways come first, and a spine's pads nearest its track. Two orders of the r
 one takes the pads over a rail column (fewest signal straps within 2 li.3) and nearest the group's
 gates and the cell's left side first, the other the pad forms in the order above first. The build
 routes the first placement and falls back on the second when the first does not route, before
-it grows the cell. Both inverters and the generator's spine case route with the first, and the
-Razor flop only with the second.
+it grows the cell. A recipe may name the one to try first (``PADS = "forms"``). Both inverters
+and the generator's spine case route with the rail-column order, and the Razor flop only with the
+order of forms, which its recipe names.
 A candidate is kept when it holds poly.2 to other poly, poly.4 from field poly to diffusion,
 licon.14 and licon.9 + psdm.5a from its licon to diffusion, licon.4 from its npc to the diffusion
 licons, li.3 to other li1 and to the rail li1, half of poly.2 and of li.3 from the cell's edges,

@@ -430,3 +430,24 @@ def test_every_placement_failing_names_them_all(tmp_path, monkeypatch):
     with pytest.raises(cell.BuildError, match=r"\(pads by forms\); tried 2 pad placements at 1 more sites"):
         build_into(tmp_path / "out", ROOT / "cells" / "uvmon_inv_1")
     assert written(tmp_path / "out") == []
+
+
+def test_recipe_names_the_first_pad_placement(tmp_path, monkeypatch):
+    rankings = []
+    with_pads = cell.rows.with_pads
+
+    def record(rules, build_rows, columns, spines, ranking):
+        rankings.append(ranking)
+        return with_pads(rules, build_rows, columns, spines, ranking)
+
+    monkeypatch.setattr(cell.rows, "with_pads", record)
+    folder = tmp_path / "uvmon_inv_1"
+    folder.mkdir()
+    (folder / "uvmon_inv_1.cdl").write_text((ROOT / "cells" / "uvmon_inv_1" / "uvmon_inv_1.cdl").read_text())
+    recipe = (ROOT / "cells" / "uvmon_inv_1" / "uvmon_inv_1.py").read_text()
+    (folder / "uvmon_inv_1.py").write_text(recipe + 'PADS = "forms"\n')
+    build_into(tmp_path / "out", folder)
+    assert rankings == ["forms", "rails"]
+    (folder / "uvmon_inv_1.py").write_text(recipe + 'PADS = "nowhere"\n')
+    with pytest.raises(cell.BuildError, match="PADS = 'nowhere'"):
+        build_into(tmp_path / "bad", folder)

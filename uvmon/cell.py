@@ -71,7 +71,11 @@ def draw(rules, schematic, recipe):
         drawing = Drawing()
         return drawing, rows.draw(rules, drawing, columns, extra, schematic.ports)
 
-    placements = [rows.with_pads(rules, build_rows, columns, spines, ranking) for ranking in rows.PAD_RANKINGS]
+    first = recipe.get("PADS", rows.PAD_RANKINGS[0])
+    if first not in rows.PAD_RANKINGS:
+        raise BuildError(f"PADS = {first!r}: the pads are ranked by {' or '.join(rows.PAD_RANKINGS)}")
+    rankings = [first] + [ranking for ranking in rows.PAD_RANKINGS if ranking != first]
+    placements = [rows.with_pads(rules, build_rows, columns, spines, ranking) for ranking in rankings]
     for pad in placements[0][2]:
         if pad.net in RAILS:
             raise BuildError(f"gate tied to {pad.net}: the generator has no tie cells")
@@ -83,7 +87,7 @@ def draw(rules, schematic, recipe):
     tracks_y = list(range(rules.nm("track_offset_y"), height, rules.nm("track_pitch_y")))
     errors = []
     attempts = [(extra_sites, ranking, placement) for extra_sites in range(MAX_EXTRA_SITES + 1)
-                for ranking, placement in zip(rows.PAD_RANKINGS, placements)]
+                for ranking, placement in zip(rankings, placements)]
     for extra_sites, ranking, (placed, layout, pads) in attempts:
         try:
             drawing, width, points = route(rules, placed, layout, pads, spines, inputs + outputs, extra_sites,

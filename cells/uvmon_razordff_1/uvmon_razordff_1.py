@@ -15,4 +15,5 @@ ORDER = [
     ("MN31", None), ("MN34", "MP32"), (None, "MP35"), ("MN33", "MP34"), ("MN32", "MP33"), ("MN35", "MP36"),
 ]
 SPINES = ["clkn", "clkp"]
+PADS = "forms"  # pads in the forms that let li1 pass come first; the rail-column order does not route
 CLOCKS = ["CLK"]
