@@ -471,6 +471,33 @@ characterisation and 10 s for sign-off, and the venv install, which prints no ti
 of the rest. It was run as ``git clone main ci-make && cd
 ci-make && HOME=$(mktemp -d) make``. The CI log prints the time of each step.
 
+With the Razor flop laid out, its window rows run on the extracted netlist in the spec check and
+again in the faults check. ``.ci/run`` in a clean clone with an empty HOME took these times, in
+seconds, on all eight cores of this machine at commit 64ab7a1 and under ``taskset -c 0,1`` at
+commit 064246e, which adds only the recipe's ``PADS`` hint (the flop's layout step fell from
+29 s to about 10 s) and two pending rows:
+
+=========================  ========  =======
+Step                       8 cores   2 cores
+=========================  ========  =======
+layout                     29        13
+extract                    2         3
+liberty                    17        22
+comparison                 30        32
+flow (block)               122       137
+tests                      208       196
+datasheets                 5         4
+signoff                    384       1098
+of which spec              180       573
+of which faults            203       518
+whole CI                   815       1525
+=========================  ========  =======
+
+The 8-core run ended SIGNOFF FAIL on the two pending rows that 064246e corrects, and the 2-core
+run SIGNOFF OPEN. On two cores signoff runs both corners at once, each with a pool of two
+ngspice processes, so four share the two cores; the window sweep costs the same CPU time however
+it is cut.
+
 Characterisation run time
 -------------------------
 
