@@ -20,9 +20,14 @@ def built(tmp_path, name, table=None):
     return tmp_path / "gds" / f"{name}.gds"
 
 
-@pytest.mark.parametrize("name", ["uvmon_inv_1", "uvmon_inv_4", "uvmon_razordff_1"])
+@pytest.mark.parametrize("name", ["uvmon_inv_1", "uvmon_inv_4"])
 def test_cells_keep_pfets_clear_of_hvtp(tmp_path, rules, name):
     assert hvtp_faults(rules, built(tmp_path, name)) == []
+
+
+def test_razor_flop_keeps_pfets_clear_of_hvtp(rules, razor_build):
+    _, out = razor_build
+    assert hvtp_faults(rules, out / "gds" / "uvmon_razordff_1.gds") == []
 
 
 def test_pfets_one_step_too_close_are_caught(tmp_path, rules):

@@ -16,10 +16,8 @@ MCON = (67, 44)
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("razor")
-    width = cell.build(FOLDER, out / "gds", out / "lef")
-    return width, out
+def built(razor_build):
+    return razor_build
 
 
 def test_razor_flop_is_built(built):

@@ -120,6 +120,7 @@ class Rows:
     contact_licons: list = field(default_factory=list)
     straps: list = field(default_factory=list)
     gate_polys: dict = field(default_factory=dict)   # (column, kind) -> Rect of the fixed gate poly
+    uses: dict = field(default_factory=dict)         # net -> contacts and gate columns that it meets
 
     def x(self, step):
         return self.x0 + step * self.half
@@ -146,7 +147,7 @@ def draw(rules, drawing, columns, extra, ports=()):
 
     # CONTACTS
     # The node between two devices that share diffusion and meet nothing else needs no contact.
-    uses = {}
+    uses = rows.uses
     for contact in layout.contacts:
         uses[contact.net] = uses.get(contact.net, 0) + 1
     for column in columns:
@@ -340,14 +341,9 @@ def corridors(rules, rows):
     across the whole channel where the strap in the other row of its column carries the same net."""
     half = rules.nm("li.1") // 2
     channel = channel_rows(rules)
-    # A strap that is the only terminal of its net, such as the node between two devices of a stack,
-    # needs no way out.
-    terminals = {}
-    for strap in rows.straps:
-        terminals[strap.net] = terminals.get(strap.net, 0) + 1
-    for group in groups(rows.columns):
-        terminals[group.net] = terminals.get(group.net, 0) + 1
-    straps = [strap for strap in rows.straps if strap.net not in RAILS and terminals[strap.net] > 1]
+    # A strap that is the only terminal of its net, such as a port that meets nothing else in the
+    # cell, needs no way out.
+    straps = [strap for strap in rows.straps if strap.net not in RAILS and rows.uses[strap.net] > 1]
     ways = []
     for strap in straps:
         low = strap.y1 <= rules.nm("nwell_bottom")
