@@ -5,10 +5,11 @@ The Razor flop is a positive-edge flop that also tells whether D changed while C
 Q takes D at the rising edge. A shadow latch follows D while CLK is high and holds the value
 that D has at the falling edge. A comparison of the flop's slave node with the shadow is
 held in an error latch that is transparent while CLK is low, so ERR changes only after the
-falling edge and stays steady through the next high phase. Data that arrives after the
-rising edge but before the shadow closes leaves Q at its old value and the shadow at the new
-one, and ERR rises. The price is a hold constraint against the falling edge: D must not
-change for the next cycle until the shadow latch has closed.
+falling edge and stays steady through the next high phase. With CLK and D edges as fast as
+the window bench's (see Detection window), data that arrives after the rising edge but before
+the shadow closes leaves Q at its old value and the shadow at the new one, and ERR rises. The
+price is a hold constraint against the falling edge: D must not change for the next cycle
+until the shadow latch has closed.
 
 The layout is generated from the schematic and the recipe ``uvmon_razordff_1.py`` like every
 other cell, so every device is at least 0.42 um wide and no pfet finger is wider than 0.675 um,
@@ -99,7 +100,11 @@ every run. ``benches/razor_window.py`` runs the deck and counts the records into
 figures. The deck's comments define the arrival, the edges, the loads (10 fF on Q and on ERR)
 and the sample times, and the script holds the list of runs and the limits of each row. Each
 transient first runs a whole clock cycle with D at its old value, so the latches start from
-known states whatever their power-up state.
+known states whatever their power-up state. The rows hold with CLK and D edges of 50 ps (20% to
+80% of VDD) at the pins, the bench's straight ramps. With slower edges at ss they fail: a CLK
+edge from a kit sky130_fd_sc_hd__clkbuf_1 driving wire lets a D change just after R reach Q
+while ERR stays low (razor_missed), and a D edge near the library's maximum transition leaves
+data that crossed VDD/2 300 ps before R out of Q, with ERR raised (razor_false_alarms).
 
 Each corner runs 326 transients:
 
